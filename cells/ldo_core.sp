@@ -1,0 +1,72 @@
+.subckt ldo_core VIN VSS IBC INP INN VOUT DA DB PG EQ_V PRESET_VB HALF_V HALF_VB
++ T5_V T5_VB T4_V T4_VB T3_V T3_VB T2_V T2_VB T1_V T1_VB T0_V T0_VB
+
+* bias
+xmpb IBC IBC VIN VIN sg13_hv_pmos w=20u l=4u ng=2 $ 1 uA diode, 50 nA per um of width at l = 4 um
+xmpn vbn1 IBC VIN VIN sg13_hv_pmos w=20u l=4u ng=2 $ 1 uA into the nmos diode
+xmnd vbn1 vbn1 VSS VSS sg13_hv_nmos w=2u l=4u $ nmos reference for the second stage sink
+xmpc vcg IBC VIN VIN sg13_hv_pmos w=10u l=4u $ 0.5 uA for the cascode gate
+xmnc vcg vcg VSS VSS sg13_hv_nmos w=0.6u l=4u $ narrow diode, a vdsat above the cascode's vgs
+
+* input pair and tail
+xmtail tail IBC VIN VIN sg13_hv_pmos w=200u l=4u ng=20 $ 10 uA, weak inversion keeps vds,sat near 0.1 V
+xm1 DA INP tail tail sg13_hv_pmos w=40u l=2u ng=4 $ reference side, 80 um2 for flicker, bulk on source
+xm2 DB INN tail tail sg13_hv_pmos w=40u l=2u ng=4 $ feedback side, same area, gate kept small for cfb
+
+* mirror load with common-gate node for ca
+xmcb DB vcg xb VSS sg13_hv_nmos w=10u l=1u $ matches the common-gate device, equal vds below
+xmnb xb DB VSS VSS sg13_hv_nmos w=40u l=5u ng=4 $ mirror diode through the cascode, 200 um2 for flicker
+xmcg DA vcg cg VSS sg13_hv_nmos w=10u l=1u $ common-gate device, gm sets the ca zero
+xmna cg DB VSS VSS sg13_hv_nmos w=40u l=5u ng=4 $ mirror output
+
+* active-capacitive feedback
+xca VOUT cg cap_cmim w=63.25u l=63.25u $ ca, 6 pF, sets the outer crossover near 0.5 MHz at light load
+xwcg cg VSS cparasitic c=20f
+
+* trim dac, offset binary steering, unit 44 nA (0.88 um at 50 nA per um)
+xmu5 s5 IBC VIN VIN sg13_hv_pmos w=28.16u l=4u ng=4 $ 32 units
+xma5 DA T5_VB s5 VIN sg13_hv_pmos w=2u l=0.45u $ steering switch, kept small against drain loading
+xmb5 DB T5_V s5 VIN sg13_hv_pmos w=2u l=0.45u
+xmu4 s4 IBC VIN VIN sg13_hv_pmos w=14.08u l=4u ng=2 $ 16 units
+xma4 DA T4_VB s4 VIN sg13_hv_pmos w=1u l=0.45u
+xmb4 DB T4_V s4 VIN sg13_hv_pmos w=1u l=0.45u
+xmu3 s3 IBC VIN VIN sg13_hv_pmos w=7.04u l=4u $ 8 units
+xma3 DA T3_VB s3 VIN sg13_hv_pmos w=0.5u l=0.45u
+xmb3 DB T3_V s3 VIN sg13_hv_pmos w=0.5u l=0.45u
+xmu2 s2 IBC VIN VIN sg13_hv_pmos w=3.52u l=4u $ 4 units
+xma2 DA T2_VB s2 VIN sg13_hv_pmos w=0.5u l=0.45u
+xmb2 DB T2_V s2 VIN sg13_hv_pmos w=0.5u l=0.45u
+xmu1 s1 IBC VIN VIN sg13_hv_pmos w=1.76u l=4u $ 2 units
+xma1 DA T1_VB s1 VIN sg13_hv_pmos w=0.5u l=0.45u
+xmb1 DB T1_V s1 VIN sg13_hv_pmos w=0.5u l=0.45u
+xmu0 s0 IBC VIN VIN sg13_hv_pmos w=0.88u l=4u $ 1 unit
+xma0 DA T0_VB s0 VIN sg13_hv_pmos w=0.5u l=0.45u
+xmb0 DB T0_V s0 VIN sg13_hv_pmos w=0.5u l=0.45u
+
+* half-step cell, two half units: one fixed on A, one moved from B to A after the search
+xmh1 DA IBC VIN VIN sg13_hv_pmos w=0.44u l=4u $ half unit, always on A
+xmh2 sh IBC VIN VIN sg13_hv_pmos w=0.44u l=4u $ half unit, neutral on B during the search
+xmha DA HALF_VB sh VIN sg13_hv_pmos w=0.5u l=0.45u
+xmhb DB HALF_V sh VIN sg13_hv_pmos w=0.5u l=0.45u
+
+* equalise and preset
+xmeq DA EQ_V DB VSS sg13_hv_nmos w=2u l=0.45u $ a few kohm, settles in a quarter cycle
+xmpre DA PRESET_VB VIN VIN sg13_hv_pmos w=2u l=0.45u $ lifts o1 to the pass-off side before release
+
+* second stage, dc path
+xm10 d2 DA VSS VSS sg13_hv_nmos w=40u l=5u ng=4 $ same density as the mirror, so o1 rests at the drain B level
+xm12 d2 d2 VIN VIN sg13_hv_pmos w=10u l=1u $ mirror diode
+xm13 PG d2 VIN VIN sg13_hv_pmos w=5u l=1u $ 1:2, a faster pg pole raised the inner-loop crossover into the output pole
+xm14 PG vbn1 VSS VSS sg13_hv_nmos w=7.5u l=4u $ 3.75 uA sink, pulls pg to 0.2 V at full load
+
+* ac-boost path through cm
+xcm DA gfv cap_cmim w=26u l=26u $ cm, 1 pF
+xmfv d2 gfv VSS VSS sg13_hv_nmos w=5u l=4u $ 2.5 uA at the reference gate voltage
+xmr1 rmid rmid vbn1 vbn1 sg13_hv_pmos w=0.5u l=10u $ pseudo-resistor pair, corner below 1 kHz with cm
+xmr2 rmid rmid gfv gfv sg13_hv_pmos w=0.5u l=10u
+
+xwda DA VSS cparasitic c=30f
+xc1 DA VSS cap_cmim w=25.8u l=25.8u $ 1 pF at o1, lowers the gain of the inner ca loop and sets the search integration gain
+xwdb DB VSS cparasitic c=20f
+xwpg PG VSS cparasitic c=30f
+.ends ldo_core

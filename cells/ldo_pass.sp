@@ -1,0 +1,36 @@
+.subckt ldo_pass VIN VSS PG O1 VOUT IBP EN_V RUN_V BOK_V READY_V READY_VB
+
+* pass device
+xmp VOUT PG VIN VIN sg13_hv_pmos w=2500u l=0.4u ng=250 $ 10 mA at 0.29 V drop with pg at 0.2 V, ss and 85 C
+
+* feedforward sink
+xmf1 VOUT O1 VSS VSS sg13_hv_nmos w=320u l=5u ng=16 $ 8x the second-stage input device, 40 uA keeps the output pole above the crossover at 0.1 mA and 100 pF
+
+* hold-off: pg at VIN unless en, run and bias_ok are all high
+xna1 nh EN_V VIN VIN sg13_hv_pmos w=0.5u l=0.45u $ nand3 pull-ups, minimum size
+xna2 nh RUN_V VIN VIN sg13_hv_pmos w=0.5u l=0.45u
+xna3 nh BOK_V VIN VIN sg13_hv_pmos w=0.5u l=0.45u
+xnb1 nh EN_V n1 VSS sg13_hv_nmos w=1u l=0.45u $ series stack, wider
+xnb2 n1 RUN_V n2 VSS sg13_hv_nmos w=1u l=0.45u
+xnb3 n2 BOK_V VSS VSS sg13_hv_nmos w=1u l=0.45u
+xia go nh VIN VIN sg13_hv_pmos w=1u l=0.45u $ inverter to the hold-off gate
+xib go nh VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xmh PG go VIN VIN sg13_hv_pmos w=10u l=0.45u $ holds pg within mV of VIN against the 10 uA second stage
+
+* slew-rate enhancement
+xmpdd IBP IBP VIN VIN sg13_hv_pmos w=4u l=4u $ diode for the 1 uA bias sink
+xmpd vbs IBP VIN VIN sg13_hv_pmos w=4u l=4u $ 1 uA to the nmos reference
+xmnd vbs vbs VSS VSS sg13_hv_nmos w=2u l=4u $ nmos reference
+xmpg pgs IBP VIN VIN sg13_hv_pmos w=4u l=4u $ 1 uA to the common-gate bias
+xmpge vsg READY_VB pgs VIN sg13_hv_pmos w=1u l=0.45u $ off until ready
+xmgd vsg vsg VSS VSS sg13_hv_nmos w=1u l=4u $ about 0.8 V, one vgs above the source node
+xmgo vsg READY_VB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the common gate off before ready
+xms PG vsg srs VSS sg13_hv_nmos w=10u l=0.45u $ common gate, passes cs dvout/dt out of pg
+xmsb srs vbs sx VSS sg13_hv_nmos w=1u l=4u $ 0.5 uA standing current
+xmse sx READY_V VSS VSS sg13_hv_nmos w=1u l=0.45u $ off until ready
+xcm2 PG VOUT cap_cmim w=57.7u l=57.7u $ 5 pF inner miller around the pass device
+xcs VOUT srs cap_cmim w=36u l=36u $ cs, 2 pF sense capacitor
+
+xwpg PG VSS cparasitic c=50f
+xwout VOUT VSS cparasitic c=100f
+.ends ldo_pass
