@@ -32,28 +32,27 @@ save i(vsa) i(vsb) i(vina) i(vinb) v(vina) v(vinb) v(boka) v(bokb)
 tran 10n 130u 0 20n
 
 * IBS copies the reference branch 1:1, so its ammeter stands in for that branch.
-* The start time comes from vector operations rather than a crossing measure, so a block that never
-* starts prints a huge start_us instead of failing the run.
-meas tran ia_end find i(vsa) at=20u
-let after = (time gt 2u) * (time lt 20u) * (i(vsa) ge 0.9*ia_end)
-let start_us = (vecmin(time + 1 - after) - 2u) * 1e6
+* Read values by index rather than by meas, so that a block that never starts still completes the run.
+* The start ends at the last sample below 90%, as the kick overshoots.
+let n = vector(length(time))
+let ka = vecmax(n * (time le 20u))
+let ia_end = i(vsa)[ka]
+let below = (time gt 2u) * (time le 20u) * (i(vsa) lt 0.9 * ia_end)
+let start_us = (vecmax(time * below) - 2u) * 1e6
 let bias_ua = ia_end * 1e6
 print start_us
 print bias_ua
-meas tran boka_end find v(boka) at=20u
-meas tran vina_end find v(vina) at=20u
-let bok_ok = boka_end gt 0.5 * vina_end
+let bok_ok = v(boka)[ka] gt 0.5 * v(vina)[ka]
 print bok_ok
-meas tran ia_total find i(vina) at=20u
-let bias_total_ua = -ia_total * 1e6
+let bias_total_ua = -i(vina)[ka] * 1e6
 print bias_total_ua
 
-let last = length(time) - 1
-let bias_ua = i(vsb)[last] * 1e6
+let kb = length(time) - 1
+let bias_ua = i(vsb)[kb] * 1e6
 print bias_ua
-let bok_ok = v(bokb)[last] gt 0.5 * v(vinb)[last]
+let bok_ok = v(bokb)[kb] gt 0.5 * v(vinb)[kb]
 print bok_ok
-let bias_total_ua = -i(vinb)[last] * 1e6
+let bias_total_ua = -i(vinb)[kb] * 1e6
 print bias_total_ua
 .endc
 .end

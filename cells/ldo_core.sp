@@ -10,7 +10,7 @@ xmnc vcg vcg VSS VSS sg13_hv_nmos w=0.6u l=4u $ narrow diode, a vdsat above the 
 
 * input pair and tail
 xmtail tail IBC VIN VIN sg13_hv_pmos w=200u l=4u ng=20 $ 10 uA, weak inversion keeps vds,sat near 0.1 V
-xm1 DA INP tail tail sg13_hv_pmos w=40u l=2u ng=4 $ reference side, 80 um2 for flicker, bulk on source
+xm1 DA INP tail tail sg13_hv_pmos w=40u l=2u ng=4 $ reference side, 80 um2 for flicker, gm held down for the outer crossover, bulk on source
 xm2 DB INN tail tail sg13_hv_pmos w=40u l=2u ng=4 $ feedback side, same area, gate kept small for cfb
 
 * mirror load with common-gate node for ca
@@ -23,29 +23,29 @@ xmna cg DB VSS VSS sg13_hv_nmos w=40u l=5u ng=4 $ mirror output
 xca VOUT cg cap_cmim w=63.25u l=63.25u $ ca, 6 pF, sets the outer crossover near 0.5 MHz at light load
 xwcg cg VSS cparasitic c=20f
 
-* trim dac, offset binary steering, unit 44 nA (0.88 um at 50 nA per um)
-xmu5 s5 IBC VIN VIN sg13_hv_pmos w=28.16u l=4u ng=4 $ 32 units
+* trim dac, offset binary steering, unit about 19 nA for a 20 mV span at 27 c
+xmu5 s5 IBC VIN VIN sg13_hv_pmos w=24.0u l=8u ng=4 $ 32 units
 xma5 DA T5_VB s5 VIN sg13_hv_pmos w=2u l=0.45u $ steering switch, kept small against drain loading
 xmb5 DB T5_V s5 VIN sg13_hv_pmos w=2u l=0.45u
-xmu4 s4 IBC VIN VIN sg13_hv_pmos w=14.08u l=4u ng=2 $ 16 units
+xmu4 s4 IBC VIN VIN sg13_hv_pmos w=12.0u l=8u ng=2 $ 16 units
 xma4 DA T4_VB s4 VIN sg13_hv_pmos w=1u l=0.45u
 xmb4 DB T4_V s4 VIN sg13_hv_pmos w=1u l=0.45u
-xmu3 s3 IBC VIN VIN sg13_hv_pmos w=7.04u l=4u $ 8 units
+xmu3 s3 IBC VIN VIN sg13_hv_pmos w=6.0u l=8u $ 8 units
 xma3 DA T3_VB s3 VIN sg13_hv_pmos w=0.5u l=0.45u
 xmb3 DB T3_V s3 VIN sg13_hv_pmos w=0.5u l=0.45u
-xmu2 s2 IBC VIN VIN sg13_hv_pmos w=3.52u l=4u $ 4 units
+xmu2 s2 IBC VIN VIN sg13_hv_pmos w=3.0u l=8u $ 4 units
 xma2 DA T2_VB s2 VIN sg13_hv_pmos w=0.5u l=0.45u
 xmb2 DB T2_V s2 VIN sg13_hv_pmos w=0.5u l=0.45u
-xmu1 s1 IBC VIN VIN sg13_hv_pmos w=1.76u l=4u $ 2 units
+xmu1 s1 IBC VIN VIN sg13_hv_pmos w=1.5u l=8u $ 2 units
 xma1 DA T1_VB s1 VIN sg13_hv_pmos w=0.5u l=0.45u
 xmb1 DB T1_V s1 VIN sg13_hv_pmos w=0.5u l=0.45u
-xmu0 s0 IBC VIN VIN sg13_hv_pmos w=0.88u l=4u $ 1 unit
+xmu0 s0 IBC VIN VIN sg13_hv_pmos w=0.75u l=8u $ 1 unit
 xma0 DA T0_VB s0 VIN sg13_hv_pmos w=0.5u l=0.45u
 xmb0 DB T0_V s0 VIN sg13_hv_pmos w=0.5u l=0.45u
 
 * half-step cell, two half units: one fixed on A, one moved from B to A after the search
-xmh1 DA IBC VIN VIN sg13_hv_pmos w=0.44u l=4u $ half unit, always on A
-xmh2 sh IBC VIN VIN sg13_hv_pmos w=0.44u l=4u $ half unit, neutral on B during the search
+xmh1 DA IBC VIN VIN sg13_hv_pmos w=0.375u l=8u $ half unit, always on A
+xmh2 sh IBC VIN VIN sg13_hv_pmos w=0.375u l=8u $ half unit, neutral on B during the search
 xmha DA HALF_VB sh VIN sg13_hv_pmos w=0.5u l=0.45u
 xmhb DB HALF_V sh VIN sg13_hv_pmos w=0.5u l=0.45u
 

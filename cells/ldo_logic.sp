@@ -18,6 +18,8 @@ ain [clk_b en_b bok_b dec_b] [dclk den dbok ddec] logic_in $ bridge, no load on 
 
 * trim controller
 * Vector order follows the port order of trim_ctrl, the trim code most significant bit first.
+* The sign-off tool rewrites $ROOT and links the vvp only in lines that a deck reads, so decks
+* include this cell and it stays off the [library] list of the sign-off configuration.
 acore [dclk den dbok ddec] [drun dcal deq dstrobe dhalf dpreset dready dt5 dt4 dt3 dt2 dt1 dt0]
 + trim_logic $ one instance only, ivlng holds a single Icarus context
 .model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_ctrl.vvp"]

@@ -2,7 +2,7 @@
 
 Each case is a pair of wrdata files written by the loop deck: v_CASE.txt from the
 voltage-injection run (frequency, then re and im of the driver-side node, the
-loop-side node and optionally vout) and i_CASE.txt from the current-injection run
+loop-side node and, for a break at the output, the divider tap) and i_CASE.txt from the current-injection run
 (frequency, re and im of the injection source's branch current).
 """
 
@@ -78,12 +78,12 @@ def case_margin(v_path, i_path):
 
 
 def divider_phase(v_path, low=1e6, high=5e6):
-    """Least phase (deg) of v(fb)/v(vout) between low and high, from the voltage run."""
-    frequency, (v_driver, _, v_out) = read_table(v_path, 3)
+    """Least phase (deg) of v(fb)/v(vout) between low and high, from the voltage run broken at the output."""
+    frequency, (_, v_top, v_tap) = read_table(v_path, 3)
     band = (frequency >= low) & (frequency <= high)
     if not band.any():
         raise MeasureError(f"{v_path}: no point between {low:g} and {high:g} Hz")
-    return float(np.min(np.degrees(np.angle(v_driver[band] / v_out[band]))))
+    return float(np.min(np.degrees(np.angle(v_tap[band] / v_top[band]))))
 
 
 def main(argv=None):
@@ -104,9 +104,9 @@ def main(argv=None):
     print(f"pm_deg = {worst[0]:.4f}")
     print(f"pm_ugf_mhz = {worst[1] / 1e6:.5g}")
     if args.divider:
-        phases = [divider_phase(folder / f"v_{case}.txt") for case in cases if case.startswith("fb_")]
+        phases = [divider_phase(folder / f"v_{case}.txt") for case in cases if case.startswith("out_")]
         if not phases:
-            raise MeasureError(f"{folder}: no case broken at fb, so no divider phase")
+            raise MeasureError(f"{folder}: no case broken at the output, so no divider phase")
         print(f"divider_phase_deg = {min(phases):.4f}")
 
 

@@ -5,11 +5,11 @@ module trim_ctrl_tb;
     localparam time PERIOD      = 1000;
     localparam time DECIDE_WAIT = 200;
     localparam time LATCH_CLEAR = 20;
+    // rising edges from en to ready: two in the synchroniser, then 24
     localparam int  READY_EDGE  = 26;
     localparam int  LAST_EDGE   = 30;
 
-    // correction span in tenths of a unit: code 0 to 63 plus the half step, each end widened
-    // by the half LSB that the half step leaves
+    // span in tenths of a unit: corrections of -62 to 64 units, widened by half an LSB each side
     localparam int  SPAN_LOW    = -630;
     localparam int  SPAN_HIGH   = 650;
     localparam int  SWEEP_LOW   = -660;
@@ -206,10 +206,6 @@ module trim_ctrl_tb;
         logic [5:0] first_code;
         int ready_edge;
         int sequence_errors;
-        int residue_errors;
-        int edge_errors;
-        int search_violations;
-        int sequence_total;
         bit stopped_ok;
         bit dropped_ok;
 
@@ -228,33 +224,19 @@ module trim_ctrl_tb;
         check(!outputs_unknown() && outputs_reset(), "outputs one clock into reset");
 
         // sweep of the needed correction
-        residue_errors = 0;
-        edge_errors = 0;
-        search_violations = 0;
-        sequence_total = 0;
         for (int correction = SWEEP_LOW; correction <= SWEEP_HIGH; correction += SWEEP_STEP) begin
             search(correction, code, ready_edge, sequence_errors);
-            if (^code === 1'bx) begin
-                residue_errors++;
-                $display("FAIL correction %0d tenths: unknown code", correction);
-            end else if (correction >= SPAN_LOW && correction <= SPAN_HIGH) begin
-                if (residue(code) > 10) begin
-                    residue_errors++;
-                    $display("FAIL correction %0d tenths: code %0d leaves %0d tenths",
-                             correction, code, residue(code));
-                end
-            end else if (code != (correction < 0 ? 6'd0 : 6'd63)) begin
-                residue_errors++;
-                $display("FAIL correction %0d tenths: code %0d off the rail", correction, code);
-            end
-            edge_errors += ready_edge != READY_EDGE;
-            search_violations += violations + (strobes != 6);
-            sequence_total += sequence_errors;
+            if (correction >= SPAN_LOW && correction <= SPAN_HIGH)
+                check(^code !== 1'bx && residue(code) <= 10,
+                      $sformatf("correction %0d tenths: code %0d leaves %0d tenths", correction, code,
+                                residue(code)));
+            else
+                check(code === (correction < 0 ? 6'd0 : 6'd63),
+                      $sformatf("correction %0d tenths: code %0d off the rail", correction, code));
+            check(ready_edge == READY_EDGE, $sformatf("ready on edge %0d", ready_edge));
+            check(violations == 0 && strobes == 6, "integration windows and strobes");
+            check(sequence_errors == 0, $sformatf("%0d phase samples wrong", sequence_errors));
         end
-        check(residue_errors == 0, "residue within half an LSB over the sweep");
-        check(edge_errors == 0, "ready on the expected edge over the sweep");
-        check(search_violations == 0, "eq and code quiet during integration, strobe timing");
-        check(sequence_total == 0, "phase outputs cycle by cycle over the sweep");
 
         // en phase against the clock
         reset_block();

@@ -1,0 +1,69 @@
+trim_dac: span and step of the trim dac referred to the amplifier input
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../cells/ldo.sp
+.include ../cells/ldo_bias.sp
+.include ../cells/ldo_shift.sp
+.include ../cells/ldo_switch.sp
+.include ../cells/ldo_core.sp
+.include ../cells/ldo_pass.sp
+.include ../cells/ldo_divider.sp
+.include ../cells/ldo_latch.sp
+.param vdd=1.8 dvdd=1.2 code=32 iload=1m
+
+* supplies and reference
+vin vin 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vref vref_source 0 0.4
+rref vref_source vref 1k
+
+* released state, code held by the bench
+ven en_s 0 {dvdd}
+vrun run_s 0 {dvdd}
+vready ready_s 0 {dvdd}
+vlow low_s 0 0
+vt5 t5_s 0 {dvdd*floor(code/32)}
+vt4 t4_s 0 {dvdd*(floor(code/16)-2*floor(code/32))}
+vt3 t3_s 0 {dvdd*(floor(code/8)-2*floor(code/16))}
+vt2 t2_s 0 {dvdd*(floor(code/4)-2*floor(code/8))}
+vt1 t1_s 0 {dvdd*(floor(code/2)-2*floor(code/4))}
+vt0 t0_s 0 {dvdd*(code-2*floor(code/2))}
+ren en_s en 1k
+rrun run_s run 1k
+rready ready_s ready 1k
+rlow low_s low 1k
+rt5 t5_s t5 1k
+rt4 t4_s t4 1k
+rt3 t3_s t3 1k
+rt2 t2_s t2 1k
+rt1 t1_s t1 1k
+rt0 t0_s t0 1k
+
+xldo vin 0 dvdd vout vref en run low low low low low ready t5 t4 t3 t2 t1 t0 dec bok ldo_analog
+iload vout 0 {iload}
+cdec dec 0 5f
+cbok bok 0 5f
+
+.nodeset v(vout)=1.2
+
+.control
+foreach code 0 31 32 63
+  alterparam code=$code
+  reset
+  op
+  let fb_mv = v(xldo.fb)*1000
+end
+let middle = (op2.fb_mv + op3.fb_mv)/2
+let low_side = abs(op1.fb_mv - middle)
+let high_side = abs(op4.fb_mv - middle)
+let range_mv = low_side
+if high_side < low_side
+  let range_mv = high_side
+end
+let lsb_mv = abs(op4.fb_mv - op1.fb_mv)/63
+print range_mv lsb_mv low_side high_side
+.endc
+.end
