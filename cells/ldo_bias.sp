@@ -15,7 +15,7 @@ xms IBS VNG VSS VSS sg13_hv_nmos w=40u l=4u $ copy of xm1
 
 * level detector
 * A replica of the multiplier at a quarter of the current and 4.5 times the resistance. xmb runs at the
-* density ratio of xm2, so N rises once 0.25 I through 4.5 R beats the delta vgs, at 84% of nominal at
+* density ratio of xm2, so N rises once 0.25 I through 4.5 R beats the delta vgs, at 83 to 87% of nominal at
 * every corner; a fixed threshold voltage would move with the corners.
 * Take the load from VNG through xmn, not from VPG: VPG leads VNG during a kick or a VIN ramp, and a
 * load taken from it raised N before the reference branch carried any current.
@@ -34,9 +34,11 @@ xrd8 D7 D8 VSS rppd w=0.5u l=62.5u $ unit half
 xrd9 D8 VSS VSS rppd w=0.5u l=62.5u $ unit half
 
 * flag and start-up
-xinp NB N VIN VIN sg13_hv_pmos w=1u l=2u $ long, N moves slowly and the crowbar must stay small
-xinn NB N VSS VSS sg13_hv_nmos w=1u l=2u $ long, as xinp
-xmk VPG NB K VSS sg13_hv_nmos w=1u l=8u $ kick of a few uA, xm4 then charges VNG
+* Skew the inverter towards NB high: below 0.6 V of VIN every device here is subthreshold, and an even
+* inverter let BOK_V follow VIN there with no current in the reference.
+xinp NB N VIN VIN sg13_hv_pmos w=4u l=0.4u $ strong, holds NB up at low VIN
+xinn NB N VSS VSS sg13_hv_nmos w=1u l=2u $ weak and long, limits the crowbar while N moves slowly
+xmk VPG NB K VSS sg13_hv_nmos w=1u l=8u $ kick peaks at 13 to 22 uA, xm4 then charges VNG
 * Gate the kick with EN_V, so that it stays off when both enable lines sit at 0.
 xmke K EN_V VSS VSS sg13_hv_nmos w=1u l=1u $ series switch, well below xmk in resistance
 xbp1 BP NB VIN VIN sg13_hv_pmos w=2u l=0.4u $ nor of NB and EN_VB, drives one shifter input

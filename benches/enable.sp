@@ -1,0 +1,57 @@
+enable: whole regulator from EN, trim search in the loop
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../cells/ldo.sp
+.include ../cells/ldo_logic.sp
+.include ../cells/ldo_bias.sp
+.include ../cells/ldo_shift.sp
+.include ../cells/ldo_switch.sp
+.include ../cells/ldo_core.sp
+.include ../cells/ldo_pass.sp
+.include ../cells/ldo_divider.sp
+.include ../cells/ldo_latch.sp
+.param vdd=1.8 dvdd=1.2 iload=1m cload=1f
+
+* supplies and reference
+vin vin 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vref vref_source 0 0.4
+rref vref_source vref 1k
+
+* enable at 1 us, clock for 32 cycles, then stopped
+ven en_source 0 pulse(0 {dvdd} 1u 5n 5n 1 2)
+ren en_source en 1k
+vclk clk_source 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u 32)
+rclk clk_source clk 1k
+
+xldo vin 0 dvdd vout vref en clk ready trim5 trim4 trim3 trim2 trim1 trim0 ldo
+cpins ready 0 5f
+ctrim5 trim5 0 5f
+ctrim4 trim4 0 5f
+ctrim3 trim3 0 5f
+ctrim2 trim2 0 5f
+ctrim1 trim1 0 5f
+ctrim0 trim0 0 5f
+
+* load
+rload vout 0 {1.2/iload}
+cload vout 0 {cload}
+
+.control
+save v(vout) v(en) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vin) i(vdvdd)
+tran 10n 40u 0 50n
+meas tran ready_us when v(ready)=0.6 rise=1
+meas tran vout_final avg v(vout) from=33u to=36u
+meas tran vout_peak max v(vout) from=28u to=40u
+meas tran supply_ua avg i(vin) from=36u to=40u
+meas tran logic_ua avg i(vdvdd) from=36u to=40u
+let vout_error_mv = abs(vout_final - 1.2)*1000
+let overshoot_mv = (vout_peak - vout_final)*1000
+let iq_ua = -(supply_ua + logic_ua)*1e6 - vout_final/(1.2/$&iload)*1e6
+print vout_error_mv overshoot_mv iq_ua
+wrdata enable_waveform.txt v(vout) v(en)
+.endc
+.end
