@@ -46,10 +46,11 @@ xldo vin 0 dvdd vout vref en run low low low low low ready t5 t4 t3 t2 t1 t0 dec
 iload vout 0 {iload}
 cdec dec 0 5f
 cbok bok 0 5f
+.nodeset v(vout)=1.2 v(xldo.fb)=0.4 v(xldo.da)=0.64 v(xldo.db)=0.68 v(xldo.pg)=1.1 v(xldo.xcore.cg)=0.12 v(xldo.xcore.d2)=0.97 v(xldo.xcore.gfv)=0.79 v(xldo.xcore.rmid)=0.79
 
 .control
 save v(vout) @n.xldo.xdivider.xrf2.nr1[ibody]
-dc iload 0.1m 10m 0.05m
+dc iload 0.1m 10.05m 0.05m
 let error_mv = abs(v(vout) - 1.2)*1000
 let divider = abs(@n.xldo.xdivider.xrf2.nr1[ibody])*1e6
 meas dc full_load_error_mv find error_mv at=10m

@@ -37,20 +37,24 @@ ctrim1 trim1 0 5f
 ctrim0 trim0 0 5f
 
 * load
-rload vout 0 {1.2/iload}
+vload vout load 0
+rload load 0 {1.2/iload}
 cload vout 0 {cload}
 
 .control
-save v(vout) v(en) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vin) i(vdvdd)
+set wr_singlescale
+set wr_vecnames
+save i(vload) v(vout) v(en) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vin) i(vdvdd) v(xldo.xanalog.pg) v(xldo.cal_d) v(xldo.run_d)
 tran 10n 40u 0 50n
 meas tran ready_us when v(ready)=0.6 rise=1
 meas tran vout_final avg v(vout) from=33u to=36u
 meas tran vout_peak max v(vout) from=28u to=40u
 meas tran supply_ua avg i(vin) from=36u to=40u
 meas tran logic_ua avg i(vdvdd) from=36u to=40u
+meas tran load_ua avg i(vload) from=36u to=40u
 let vout_error_mv = abs(vout_final - 1.2)*1000
 let overshoot_mv = (vout_peak - vout_final)*1000
-let iq_ua = -(supply_ua + logic_ua)*1e6 - vout_final/(1.2/$&iload)*1e6
+let iq_ua = -(supply_ua + logic_ua + load_ua)*1e6
 print vout_error_mv overshoot_mv iq_ua
 wrdata enable_waveform.txt v(vout) v(en)
 .endc

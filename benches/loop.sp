@@ -50,7 +50,7 @@ iout 0 vout dc 0 ac 0
 iload vout 0 {iload}
 cload vout 0 {cload}
 
-.nodeset v(vout)=1.2 v(vout_loop)=1.2 v(fb)=0.4 v(fb_loop)=0.4
+.nodeset v(vout)=1.2 v(vout_loop)=1.2 v(fb)=0.4 v(fb_loop)=0.4 v(da)=0.64 v(db)=0.68 v(pg)=1.1 v(xcore.cg)=0.12 v(xcore.d2)=0.97 v(xcore.gfv)=0.79 v(xcore.rmid)=0.79
 
 .control
 set wr_singlescale

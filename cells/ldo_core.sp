@@ -57,7 +57,7 @@ xmpre DA PRESET_VB VIN VIN sg13_hv_pmos w=2u l=0.45u $ lifts o1 to the pass-off 
 xm10 d2 DA VSS VSS sg13_hv_nmos w=40u l=5u ng=4 $ same density as the mirror, so o1 rests at the drain B level
 xm12 d2 d2 VIN VIN sg13_hv_pmos w=10u l=1u $ mirror diode
 xm13 PG d2 VIN VIN sg13_hv_pmos w=5u l=1u $ 1:2, a faster pg pole raised the inner-loop crossover into the output pole
-xm14 PG vbn1 VSS VSS sg13_hv_nmos w=7.5u l=4u $ 3.75 uA sink, pulls pg to 0.2 V at full load
+xm14 PG vbn1 VSS VSS sg13_hv_nmos w=5u l=4u $ 2.5 uA sink, pulls pg to 0.2 V at full load
 
 * ac-boost path through cm
 xcm DA gfv cap_cmim w=26u l=26u $ cm, 1 pF

@@ -21,6 +21,9 @@ def read_waveform(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
+    header = path.read_text().split("\n", 1)[0].split()
+    if header[:3] != ["time", "v(vout)", "v(en)"]:
+        raise MeasureError(f"{path}: the first line names {header[:3]}, not time, v(vout) and v(en) (wrdata needs wr_singlescale and wr_vecnames)")
     try:
         table = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
