@@ -15,7 +15,10 @@ build/tests/logic/trim_ctrl_tb.vvp: rtl/trim_ctrl.sv tests/logic/trim_ctrl_tb.sv
 check-logic: build/tests/logic/trim_ctrl_tb.vvp
 	$(VVP) -N $<
 
+test: check-logic
+	python3 -m pytest -q tests
+
 clean:
 	rm -rf build/rtl build/tests
 
-.PHONY: all check-logic clean
+.PHONY: all check-logic test clean

@@ -1,0 +1,70 @@
+power_up: VIN without DVDD, a VIN drop with the clock stopped, and EN falling with the clock stopped
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../cells/ldo.sp
+.include ../cells/ldo_logic.sp
+.include ../cells/ldo_bias.sp
+.include ../cells/ldo_shift.sp
+.include ../cells/ldo_switch.sp
+.include ../cells/ldo_core.sp
+.include ../cells/ldo_pass.sp
+.include ../cells/ldo_divider.sp
+.include ../cells/ldo_latch.sp
+.param vdd=1.8 dvdd=1.2
+
+* VIN: 0 to 2 V in 10 us and, after a drop, in 100 us, both without DVDD; then the corner's
+* supply for the enable; a drop to 0 and back in 10 us at 170 us with EN and DVDD high
+vin vin 0 pwl(0 0 10u 2.0 15u 2.0 16u 0 20u 0 120u 2.0 124u 2.0 125u {vdd}
++ 170u {vdd} 171u 0 175u 0 185u {vdd})
+
+* DVDD from 126 us, EN from 128 us to 242 us
+vdvdd dvdd_source 0 pwl(0 0 126u 0 126.1u {dvdd})
+rdvdd dvdd_source dvdd 10
+ven en_source 0 pwl(0 0 128u 0 128.005u {dvdd} 242u {dvdd} 242.005u 0)
+ren en_source en 1k
+
+* clock: to 165 us, stopped over the VIN drop, again from 200 us to 236 us
+vclk clk_source 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u 165)
+vclk2 clk_late clk_source pulse(0 {dvdd} 200.5u 5n 5n 495n 1u 36)
+rclk clk_late clk 1k
+vref vref_source 0 0.4
+rref vref_source vref 1k
+
+xldo vin 0 dvdd vout vref en clk ready trim5 trim4 trim3 trim2 trim1 trim0 ldo
+cpins ready 0 5f
+vload vout load 0
+rload load 0 1.2k
+cload vout 0 100p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vin) v(vout) v(xldo.xanalog.pg) v(ready) v(en) i(vload)
+tran 10n 250u 0 50n
+
+* without DVDD
+meas tran vout_max_ramps max v(vout) from=0 to=125u
+meas tran pg_gap_fast max par('v(vin)-v(xldo.xanalog.pg)') from=10u to=15u
+meas tran pg_gap_slow max par('v(vin)-v(xldo.xanalog.pg)') from=120u to=124u
+let vout_max_mv = vout_max_ramps*1000
+let hold_gap_mv = pg_gap_fast*1000
+if pg_gap_slow > pg_gap_fast
+  let hold_gap_mv = pg_gap_slow*1000
+end
+
+* VIN drop with EN high and the clock stopped
+meas tran vout_drop max v(vout) from=171u to=199u
+let drop_vout_max_mv = vout_drop*1000
+meas tran ready_after_drop max v(ready) from=172u to=199u
+
+* restart once the clock returns, then EN falls with the clock stopped
+meas tran vout_restart avg v(vout) from=235u to=241u
+let restart_error_mv = abs(vout_restart - 1.2)*1000
+meas tran off_time when par('v(xldo.xanalog.pg)-v(vin)')=-0.1 rise=last from=242u
+let off_us = off_time*1e6 - 242
+print vout_max_mv hold_gap_mv drop_vout_max_mv ready_after_drop restart_error_mv off_us
+.endc
+.end

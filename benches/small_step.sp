@@ -1,0 +1,44 @@
+small_step: a 0.5 mA step at 10 mA with no load capacitance must settle
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../cells/ldo.sp
+.include ../cells/ldo_bias.sp
+.include ../cells/ldo_shift.sp
+.include ../cells/ldo_switch.sp
+.include ../cells/ldo_core.sp
+.include ../cells/ldo_pass.sp
+.include ../cells/ldo_divider.sp
+.include ../cells/ldo_latch.sp
+.param vdd=1.8 dvdd=1.2
+
+* supplies and reference
+vin vin 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vref vref_source 0 0.4
+rref vref_source vref 1k
+
+* released state, trim at mid-scale
+vhigh high_s 0 {dvdd}
+vlow low_s 0 0
+rhigh high_s high 1k
+rlow low_s low 1k
+
+xldo vin 0 dvdd vout vref high high low low low low low high high low low low low low dec bok ldo_analog
+cdec dec 0 5f
+cbok bok 0 5f
+
+* load
+iload vout 0 pwl(0 10m 5u 10m 5.01u 10.5m)
+.nodeset v(vout)=1.2 v(xldo.fb)=0.4 v(xldo.da)=0.64 v(xldo.db)=0.68 v(xldo.pg)=1.1 v(xldo.xcore.cg)=0.12 v(xldo.xcore.d2)=0.97 v(xldo.xcore.gfv)=0.79 v(xldo.xcore.rmid)=0.79
+
+.control
+tran 1n 10u 0 5n
+meas tran settled_peak max v(vout) from=9u to=10u
+meas tran settled_valley min v(vout) from=9u to=10u
+meas tran step_dip min v(vout) from=5u to=6u
+let ring_mv = (settled_peak - settled_valley)*1000
+print ring_mv
+.endc
+.end
