@@ -46,17 +46,25 @@ xldo vin 0 dvdd vout vref en run low low low low low ready t5 t4 t3 t2 t1 t0 dec
 iload vout 0 {iload}
 cdec dec 0 5f
 cbok bok 0 5f
-.nodeset v(vout)=1.2 v(xldo.fb)=0.4 v(xldo.da)=0.64 v(xldo.db)=0.68 v(xldo.pg)=1.1 v(xldo.xcore.cg)=0.12 v(xldo.xcore.d2)=0.97 v(xldo.xcore.gfv)=0.79 v(xldo.xcore.rmid)=0.79
+.nodeset v(vout)=1.2 v(xldo.fb)=0.4 v(xldo.da)=0.64 v(xldo.db)=0.68 v(xldo.pg)=1.1 v(xldo.xcore.cg)=0.12 v(xldo.xcore.d2)=0.97 v(xldo.xcore.gfv)=0.79
 
 .control
+optran 0 0 0 20n 30u 0
 save v(vout) @n.xldo.xdivider.xrf2.nr1[ibody]
-dc iload 0.1m 10.05m 0.05m
-let error_mv = abs(v(vout) - 1.2)*1000
-let divider = abs(@n.xldo.xdivider.xrf2.nr1[ibody])*1e6
-meas dc full_load_error_mv find error_mv at=10m
-meas dc vout_error_mv find error_mv at=1m
-meas dc divider_ua find divider at=1m
-let load_error_mv = vecmax(error_mv)
-print load_error_mv
+foreach load 0.1m 0.3m 1m 3m 10m
+  alter iload dc = $load
+  op
+end
+let full_load_error_mv = abs(op5.vout - 1.2)*1000
+let vout_error_mv = abs(op3.vout - 1.2)*1000
+let divider_ua = abs(op3.@n.xldo.xdivider.xrf2.nr1[ibody])*1e6
+let load_error_mv = abs(op1.vout - 1.2)*1000
+foreach plot op2 op3 op4 op5
+  let error_mv = abs({$plot}.vout - 1.2)*1000
+  if error_mv > load_error_mv
+    let load_error_mv = error_mv
+  end
+end
+print full_load_error_mv load_error_mv vout_error_mv divider_ua
 .endc
 .end

@@ -32,9 +32,10 @@ cbok bok 0 5f
 * load
 iload vout 0 pwl(0 0.1m 5u 0.1m 6u 10m 15u 10m 16u 0.1m)
 cload vout 0 100p
-.nodeset v(vout)=1.2 v(xldo.fb)=0.4 v(xldo.da)=0.64 v(xldo.db)=0.68 v(xldo.pg)=1.1 v(xldo.xcore.cg)=0.12 v(xldo.xcore.d2)=0.97 v(xldo.xcore.gfv)=0.79 v(xldo.xcore.rmid)=0.79
+.nodeset v(vout)=1.2 v(xldo.fb)=0.4 v(xldo.da)=0.64 v(xldo.db)=0.68 v(xldo.pg)=1.1 v(xldo.xcore.cg)=0.12 v(xldo.xcore.d2)=0.97 v(xldo.xcore.gfv)=0.79
 
 .control
+optran 0 0 0 20n 30u 0
 tran 2n 25u 0 10n
 meas tran before avg v(vout) from=3u to=5u
 meas tran lowest min v(vout) from=5u to=15u

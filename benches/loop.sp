@@ -50,9 +50,10 @@ iout 0 vout dc 0 ac 0
 iload vout 0 {iload}
 cload vout 0 {cload}
 
-.nodeset v(vout)=1.2 v(vout_loop)=1.2 v(fb)=0.4 v(fb_loop)=0.4 v(da)=0.64 v(db)=0.68 v(pg)=1.1 v(xcore.cg)=0.12 v(xcore.d2)=0.97 v(xcore.gfv)=0.79 v(xcore.rmid)=0.79
+.nodeset v(vout)=1.2 v(vout_loop)=1.2 v(fb)=0.4 v(fb_loop)=0.4 v(da)=0.64 v(db)=0.68 v(pg)=1.1 v(xcore.cg)=0.12 v(xcore.d2)=0.97 v(xcore.gfv)=0.79
 
 .control
+optran 0 0 0 20n 30u 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

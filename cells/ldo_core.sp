@@ -62,8 +62,12 @@ xm14 PG vbn1 VSS VSS sg13_hv_nmos w=5u l=4u $ 2.5 uA sink, pulls pg to 0.2 V at 
 * ac-boost path through cm
 xcm DA gfv cap_cmim w=26u l=26u $ cm, 1 pF
 xmfv d2 gfv VSS VSS sg13_hv_nmos w=5u l=4u $ 2.5 uA at the reference gate voltage
-xmr1 rmid rmid vbn1 vbn1 sg13_hv_pmos w=0.5u l=10u $ pseudo-resistor pair, corner below 1 kHz with cm
-xmr2 rmid rmid gfv gfv sg13_hv_pmos w=0.5u l=10u
+* 2 mohm to the nmos reference, corner 80 khz with cm. A pseudo-resistor held the gate
+* at its power-down level for milliseconds after each enable.
+xrfv1 vbn1 rf1 VSS rhigh w=0.5u l=184u $ four 500 kohm segments
+xrfv2 rf1 rf2 VSS rhigh w=0.5u l=184u
+xrfv3 rf2 rf3 VSS rhigh w=0.5u l=184u
+xrfv4 rf3 gfv VSS rhigh w=0.5u l=184u
 
 xwda DA VSS cparasitic c=30f
 xc1 DA VSS cap_cmim w=25.8u l=25.8u $ 1 pF at o1, lowers the gain of the inner ca loop and sets the search integration gain

@@ -6,7 +6,7 @@
 
 * dvdd detector
 xdp DN VSS VIN VIN sg13_hv_pmos w=0.3u l=20u $ 0.3 uA pull-up, the only standing current of the bank
-xdn DN DVDD VSS VSS sg13_hv_nmos w=0.5u l=2u $ beats xdp above about 0.65 V of DVDD
+xdn DN DVDD VSS VSS sg13_hv_nmos w=0.5u l=3u $ trips between 0.55 and 0.8 V of DVDD over corners
 * Couple DN to VIN and DOK to VSS, so that the safe state holds while VIN ramps from 0 with DVDD
 * absent, before any pull-up has enough headroom to conduct.
 xdc DN VIN cap_cmim w=4u l=4u $ 24 fF, about ten times the gate load of DN
@@ -37,8 +37,8 @@ xt1 T1_D T1_V T1_VB VIN VSS DVDD DOK DNS ldo_shift_up
 xt0 T0_D T0_V T0_VB VIN VSS DVDD DOK DNS ldo_shift_up
 
 * down
-xdec DEC_V DEC_D VSS DVDD ldo_shift_down
-xbok BOK_V BOK_D VSS DVDD ldo_shift_down
+xdec DEC_V DEC_D VSS DVDD DNS ldo_shift_down
+xbok BOK_V BOK_D VSS DVDD DNS ldo_shift_down
 
 xwdok DOK VSS cparasitic c=20f
 xwdns DNS VSS cparasitic c=20f
@@ -55,8 +55,8 @@ xin2 I IB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ small
 * cross-coupled pair
 xna A I VSS VSS sg13_hv_nmos w=2u l=0.45u $ four times xpa at ss_cold, 1.08 V gate against 1.5 V
 xnb B IB VSS VSS sg13_hv_nmos w=2u l=0.45u $ as xna
-xpa A B VIN VIN sg13_hv_pmos w=0.5u l=0.4u $ weak, so that xna wins
-xpb B A VIN VIN sg13_hv_pmos w=0.5u l=0.4u $ as xpa
+xpa A B VIN VIN sg13_hv_pmos w=0.5u l=0.8u $ weak, xna still wins at VIN 2.0 V and ss_cold
+xpb B A VIN VIN sg13_hv_pmos w=0.5u l=0.8u $ as xpa
 xnc B DNS VSS VSS sg13_hv_nmos w=1u l=0.45u $ parks the pair at V low without DVDD
 
 * V = nor(A, DNS)
@@ -72,11 +72,13 @@ xbn1 VB B BM VSS sg13_hv_nmos w=2u l=0.45u $ series pair
 xbn2 BM DOK VSS VSS sg13_hv_nmos w=2u l=0.45u $ as xbn1
 .ends ldo_shift_up
 
-.subckt ldo_shift_down V D VSS DVDD
+.subckt ldo_shift_down V D VSS DVDD DNS
 
 * The first gate is thick oxide, so that VIN never reaches a thin gate.
 xhp M V DVDD DVDD sg13_hv_pmos w=2u l=0.4u $ only 1.08 V of gate drive at ss_cold
 xhn M V VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ full VIN drive
 xlp D M DVDD DVDD sg13_lv_pmos w=1u l=0.13u $ drives one standard-cell input
 xln D M VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ as xlp
+* Without DVDD, xlp leaves D floating at its threshold, about 0.2 V; pull it to VSS.
+xlz D DNS VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum, only holds a floating node
 .ends ldo_shift_down
