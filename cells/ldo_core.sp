@@ -20,7 +20,7 @@ xmcg DA vcg cg VSS sg13_hv_nmos w=10u l=1u $ common-gate device, gm sets the ca 
 xmna cg DB VSS VSS sg13_hv_nmos w=40u l=5u ng=4 $ mirror output
 
 * active-capacitive feedback
-xca VOUT cg cap_cmim w=63.25u l=63.25u $ ca, 6 pF, sets the outer crossover near 0.5 MHz at light load
+xca VOUT cg cap_cmim w=77.5u l=77.5u $ ca, 9 pF, sets the outer crossover near 0.5 MHz
 xwcg cg VSS cparasitic c=20f
 
 * trim dac, offset binary steering, unit about 19 nA for a 20 mV span at 27 c

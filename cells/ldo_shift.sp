@@ -6,16 +6,16 @@
 
 * dvdd detector
 xdp DN VSS VIN VIN sg13_hv_pmos w=0.3u l=20u $ 0.3 uA pull-up, the only standing current of the bank
-xdn DN DVDD VSS VSS sg13_hv_nmos w=0.5u l=3u $ trips between 0.55 and 0.8 V of DVDD over corners
-* Couple DN to VIN and DOK to VSS, so that the safe state holds while VIN ramps from 0 with DVDD
-* absent, before any pull-up has enough headroom to conduct.
-xdc DN VIN cap_cmim w=4u l=4u $ 24 fF, about ten times the gate load of DN
+xdn DN DVDD VSS VSS sg13_hv_nmos w=0.5u l=3u $ long, trips between 0.55 and 0.85 V of DVDD over corners
+* Tie DN and DNS to VIN and DOK to VSS through capacitors. While VIN ramps from 0 without DVDD the
+* pull-ups have no headroom yet; without the capacitors VB trailed VIN up to about 1 V on a 1 us ramp.
+xdc DN VIN cap_cmim w=4u l=4u $ 24 fF, several times the gate load of DN
 xop DOK DN VIN VIN sg13_hv_pmos w=2u l=0.4u $ drives the 14 nand gates
 xon DOK DN VSS VSS sg13_hv_nmos w=1u l=0.45u $ half of xop in width, pmos is 4x weaker
-xoc DOK VSS cap_cmim w=4u l=4u $ 24 fF
+xoc DOK VSS cap_cmim w=4u l=4u $ 24 fF, as xdc
 xsp DNS DOK VIN VIN sg13_hv_pmos w=2u l=0.4u $ drives the 14 nor gates and latch clamps
 xsn DNS DOK VSS VSS sg13_hv_nmos w=1u l=0.45u $ as xon
-xsc DNS VIN cap_cmim w=4u l=4u $ 24 fF
+xsc DNS VIN cap_cmim w=4u l=4u $ 24 fF, as xdc
 
 * bias termination
 xib IBS IBS VIN VIN sg13_hv_pmos w=2u l=4u $ diode load for the 1 uA sink
@@ -40,6 +40,7 @@ xt0 T0_D T0_V T0_VB VIN VSS DVDD DOK DNS ldo_shift_up
 xdec DEC_V DEC_D VSS DVDD DNS ldo_shift_down
 xbok BOK_V BOK_D VSS DVDD DNS ldo_shift_down
 
+* clamp lines across the bank
 xwdok DOK VSS cparasitic c=20f
 xwdns DNS VSS cparasitic c=20f
 .ends ldo_shift
@@ -47,28 +48,28 @@ xwdns DNS VSS cparasitic c=20f
 .subckt ldo_shift_up D V VB VIN VSS DVDD DOK DNS
 
 * input buffer on dvdd
-xip1 IB D DVDD DVDD sg13_lv_pmos w=1u l=0.13u $ small, loads the logic buffer lightly
-xin1 IB D VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ small
-xip2 I IB DVDD DVDD sg13_lv_pmos w=1u l=0.13u $ small
-xin2 I IB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ small
+xip1 IB D DVDD DVDD sg13_lv_pmos w=1u l=0.13u $ near minimum, a light load on the logic buffer
+xin1 IB D VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ half of xip1 for a mid-rail trip
+xip2 I IB DVDD DVDD sg13_lv_pmos w=1u l=0.13u $ as xip1, drives one hv gate
+xin2 I IB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ as xin1
 
 * cross-coupled pair
-xna A I VSS VSS sg13_hv_nmos w=2u l=0.45u $ four times xpa at ss_cold, 1.08 V gate against 1.5 V
+xna A I VSS VSS sg13_hv_nmos w=2u l=0.45u $ writes the pair from about 0.9 V of gate at ss_cold and VIN 2.0 V
 xnb B IB VSS VSS sg13_hv_nmos w=2u l=0.45u $ as xna
-xpa A B VIN VIN sg13_hv_pmos w=0.5u l=0.8u $ weak, xna still wins at VIN 2.0 V and ss_cold
+xpa A B VIN VIN sg13_hv_pmos w=0.5u l=0.8u $ long, at l=0.4u the operating point failed at ss_cold and VIN 2.0 V
 xpb B A VIN VIN sg13_hv_pmos w=0.5u l=0.8u $ as xpa
-xnc B DNS VSS VSS sg13_hv_nmos w=1u l=0.45u $ parks the pair at V low without DVDD
+xnc B DNS VSS VSS sg13_hv_nmos w=1u l=0.45u $ parks the pair at V low without DVDD, twice xpb in width
 
 * V = nor(A, DNS)
-xvp1 VM A VIN VIN sg13_hv_pmos w=2u l=0.4u $ series pair, 150 fF in under 20 ns at ss_cold
+xvp1 VM A VIN VIN sg13_hv_pmos w=2u l=0.4u $ series pair, 150 fF rises in 7.3 ns at ss_cold
 xvp2 V DNS VM VIN sg13_hv_pmos w=2u l=0.4u $ as xvp1
-xvn1 V A VSS VSS sg13_hv_nmos w=1u l=0.45u $ nmos is 4x stronger than pmos
-xvn2 V DNS VSS VSS sg13_hv_nmos w=1u l=0.45u $ clamp
+xvn1 V A VSS VSS sg13_hv_nmos w=1u l=0.45u $ half of xvp1, nmos is 4x stronger
+xvn2 V DNS VSS VSS sg13_hv_nmos w=1u l=0.45u $ clamp, as xvn1
 
 * VB = nand(B, DOK)
-xbp1 VB B VIN VIN sg13_hv_pmos w=1u l=0.4u $ 150 fF in under 20 ns at ss_cold
-xbp2 VB DOK VIN VIN sg13_hv_pmos w=1u l=0.4u $ clamp
-xbn1 VB B BM VSS sg13_hv_nmos w=2u l=0.45u $ series pair
+xbp1 VB B VIN VIN sg13_hv_pmos w=1u l=0.4u $ 150 fF rises in 7.1 ns at ss_cold
+xbp2 VB DOK VIN VIN sg13_hv_pmos w=1u l=0.4u $ clamp, as xbp1
+xbn1 VB B BM VSS sg13_hv_nmos w=2u l=0.45u $ series pair, twice the width of a single nmos
 xbn2 BM DOK VSS VSS sg13_hv_nmos w=2u l=0.45u $ as xbn1
 .ends ldo_shift_up
 
