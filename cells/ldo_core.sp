@@ -61,7 +61,7 @@ xm14 PG vbn1 VSS VSS sg13_hv_nmos w=5u l=4u $ 2.5 uA sink, pulls pg to 0.2 V at 
 
 * ac-boost path through cm
 xcm DA gfv cap_cmim w=26u l=26u $ cm, 1 pF
-xmfv d2 gfv VSS VSS sg13_hv_nmos w=5u l=4u $ 2.5 uA at the reference gate voltage
+xmfv d2 gfv VSS VSS sg13_hv_nmos w=2u l=4u $ 1 uA at the reference gate voltage, small beside the 2.5 uA pg sink so pg can still reach 0.2 V
 * 2 mohm to the nmos reference, corner 80 khz with cm. A pseudo-resistor held the gate
 * at its power-down level for milliseconds after each enable.
 xrfv1 vbn1 rf1 VSS rhigh w=0.5u l=184u $ four 500 kohm segments
@@ -70,7 +70,7 @@ xrfv3 rf2 rf3 VSS rhigh w=0.5u l=184u
 xrfv4 rf3 gfv VSS rhigh w=0.5u l=184u
 
 xwda DA VSS cparasitic c=30f
-xc1 DA VSS cap_cmim w=25.8u l=25.8u $ 1 pF at o1, lowers the gain of the inner ca loop and sets the search integration gain
+xc1 DA VSS cap_cmim w=31.6u l=31.6u $ 1.5 pF at o1, lowers the gain of the inner ca loop and sets the search integration gain
 xwdb DB VSS cparasitic c=20f
 xwpg PG VSS cparasitic c=30f
 .ends ldo_core
