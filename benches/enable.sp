@@ -13,6 +13,8 @@ enable: whole regulator from EN, trim search in the loop
 .include ../cells/ldo_pass.sp
 .include ../cells/ldo_divider.sp
 .include ../cells/ldo_latch.sp
+* every node gets 1 gohm to ground, so nodes that float while the regulator is off still converge
+.option rshunt=1e9
 .param vdd=1.8 dvdd=1.2 iload=1m cload=1f
 
 * supplies and reference
@@ -42,16 +44,17 @@ rload load 0 {1.2/iload}
 cload vout 0 {cload}
 
 .control
+optran 0 0 0 100n 200u 0
 set wr_singlescale
 set wr_vecnames
 save i(vload) v(vout) v(en) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vin) i(vdvdd) v(xldo.xanalog.pg) v(xldo.cal_d) v(xldo.run_d)
-tran 10n 40u 0 50n
+tran 10n 50u 0 50n
 meas tran ready_us when v(ready)=0.6 rise=1
-meas tran vout_final avg v(vout) from=33u to=36u
-meas tran vout_peak max v(vout) from=28u to=40u
-meas tran supply_ua avg i(vin) from=36u to=40u
-meas tran logic_ua avg i(vdvdd) from=36u to=40u
-meas tran load_ua avg i(vload) from=36u to=40u
+meas tran vout_final avg v(vout) from=42u to=46u
+meas tran vout_peak max v(vout) from=20u to=50u
+meas tran supply_ua avg i(vin) from=46u to=50u
+meas tran logic_ua avg i(vdvdd) from=46u to=50u
+meas tran load_ua avg i(vload) from=46u to=50u
 let vout_error_mv = abs(vout_final - 1.2)*1000
 let overshoot_mv = (vout_peak - vout_final)*1000
 let iq_ua = -(supply_ua + logic_ua + load_ua)*1e6

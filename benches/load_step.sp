@@ -11,6 +11,8 @@ load_step: 0.1 to 10 mA in 1 us with 100 pF, released state
 .include ../cells/ldo_pass.sp
 .include ../cells/ldo_divider.sp
 .include ../cells/ldo_latch.sp
+* every node gets 1 gohm to ground, so nodes that float while the regulator is off still converge
+.option rshunt=1e9
 .param vdd=1.8 dvdd=1.2
 
 * supplies and reference
@@ -35,7 +37,7 @@ cload vout 0 100p
 .nodeset v(vout)=1.2 v(xldo.fb)=0.4 v(xldo.da)=0.64 v(xldo.db)=0.68 v(xldo.pg)=1.1 v(xldo.xcore.cg)=0.12 v(xldo.xcore.d2)=0.97 v(xldo.xcore.gfv)=0.79
 
 .control
-optran 0 0 0 20n 30u 0
+optran 0 0 0 100n 200u 0
 tran 2n 25u 0 10n
 meas tran before avg v(vout) from=3u to=5u
 meas tran lowest min v(vout) from=5u to=15u

@@ -10,6 +10,8 @@ loop: Tian's double injection at the amplifier input and at the output
 .include ../cells/ldo_pass.sp
 .include ../cells/ldo_divider.sp
 .include ../cells/ldo_latch.sp
+* every node gets 1 gohm to ground, so nodes that float while the regulator is off still converge
+.option rshunt=1e9
 .param vdd=1.8 dvdd=1.2 iload=1m cload=0
 
 * supplies and reference
@@ -31,7 +33,7 @@ xshift vin 0 dvdd ibs
 + dec_v bok_v dec_d bok_d ldo_shift
 xbias vin 0 en_v en_vb ibc ibp ibs bok_v ldo_bias
 xswitch vin 0 vref fb_loop inp inn cal_v cal_vb run_v run_vb ready_v ready_vb ldo_switch
-xcore vin 0 ibc inp inn vout_loop da db pg eq_v preset_vb half_v half_vb
+xcore vin 0 ibc inp inn vout_loop da db pg eq_v eq_vb preset_vb half_v half_vb
 + t5_v t5_vb t4_v t4_vb t3_v t3_vb t2_v t2_vb t1_v t1_vb t0_v t0_vb ldo_core
 xpass vin 0 pg da vout ibp en_v run_v bok_v ready_v ready_vb ldo_pass
 xdivider vout_loop fb 0 ldo_divider
@@ -53,7 +55,7 @@ cload vout 0 {cload}
 .nodeset v(vout)=1.2 v(vout_loop)=1.2 v(fb)=0.4 v(fb_loop)=0.4 v(da)=0.64 v(db)=0.68 v(pg)=1.1 v(xcore.cg)=0.12 v(xcore.d2)=0.97 v(xcore.gfv)=0.79
 
 .control
-optran 0 0 0 20n 30u 0
+optran 0 0 0 100n 200u 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

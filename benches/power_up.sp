@@ -13,6 +13,8 @@ power_up: VIN without DVDD, a VIN drop with the clock stopped, and EN falling wi
 .include ../cells/ldo_pass.sp
 .include ../cells/ldo_divider.sp
 .include ../cells/ldo_latch.sp
+* every node gets 1 gohm to ground, so nodes that float while the regulator is off still converge
+.option rshunt=1e9
 .param vdd=1.8 dvdd=1.2
 
 * VIN: 0 to 2 V in 10 us and, after a drop, in 100 us, both without DVDD; then the corner's
@@ -40,6 +42,7 @@ rload load 0 1.2k
 cload vout 0 100p
 
 .control
+optran 0 0 0 100n 200u 0
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout) v(xldo.xanalog.pg) v(ready) v(en) i(vload)

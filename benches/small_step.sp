@@ -11,6 +11,8 @@ small_step: a 0.5 mA step at 10 mA with no load capacitance must settle
 .include ../cells/ldo_pass.sp
 .include ../cells/ldo_divider.sp
 .include ../cells/ldo_latch.sp
+* every node gets 1 gohm to ground, so nodes that float while the regulator is off still converge
+.option rshunt=1e9
 .param vdd=1.8 dvdd=1.2
 
 * supplies and reference
@@ -34,7 +36,7 @@ iload vout 0 pwl(0 10m 5u 10m 5.01u 10.5m)
 .nodeset v(vout)=1.2 v(xldo.fb)=0.4 v(xldo.da)=0.64 v(xldo.db)=0.68 v(xldo.pg)=1.1 v(xldo.xcore.cg)=0.12 v(xldo.xcore.d2)=0.97 v(xldo.xcore.gfv)=0.79
 
 .control
-optran 0 0 0 20n 30u 0
+optran 0 0 0 100n 200u 0
 tran 1n 10u 0 5n
 meas tran settled_peak max v(vout) from=9u to=10u
 meas tran settled_valley min v(vout) from=9u to=10u

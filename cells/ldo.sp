@@ -22,7 +22,7 @@ xshift VIN VSS DVDD ibs
 * regulator
 xbias VIN VSS en_v en_vb ibc ibp ibs bok_v ldo_bias
 xswitch VIN VSS VREF fb inp inn cal_v cal_vb run_v run_vb ready_v ready_vb ldo_switch
-xcore VIN VSS ibc inp inn VOUT da db pg eq_v preset_vb half_v half_vb
+xcore VIN VSS ibc inp inn VOUT da db pg eq_v eq_vb preset_vb half_v half_vb
 + t5_v t5_vb t4_v t4_vb t3_v t3_vb t2_v t2_vb t1_v t1_vb t0_v t0_vb ldo_core
 xpass VIN VSS pg da VOUT ibp en_v run_v bok_v ready_v ready_vb ldo_pass
 xdivider VOUT fb VSS ldo_divider

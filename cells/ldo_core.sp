@@ -1,4 +1,4 @@
-.subckt ldo_core VIN VSS IBC INP INN VOUT DA DB PG EQ_V PRESET_VB HALF_V HALF_VB
+.subckt ldo_core VIN VSS IBC INP INN VOUT DA DB PG EQ_V EQ_VB PRESET_VB HALF_V HALF_VB
 + T5_V T5_VB T4_V T4_VB T3_V T3_VB T2_V T2_VB T1_V T1_VB T0_V T0_VB
 
 * bias
@@ -50,7 +50,9 @@ xmha DA HALF_VB sh VIN sg13_hv_pmos w=0.5u l=0.45u
 xmhb DB HALF_V sh VIN sg13_hv_pmos w=0.5u l=0.45u
 
 * equalise and preset
-xmeq DA EQ_V DB VSS sg13_hv_nmos w=2u l=0.45u $ a few kohm, settles in a quarter cycle
+* both halves, since drains A and B sit near one vgs and neither device alone is on at ss and -20 C
+xmeqn DA EQ_V DB VSS sg13_hv_nmos w=10u l=0.45u $ transmission gate, settles 1.5 pF within the half cycle at ss, 1.5 V
+xmeqp DA EQ_VB DB VIN sg13_hv_pmos w=10u l=0.4u
 xmpre DA PRESET_VB VIN VIN sg13_hv_pmos w=2u l=0.45u $ lifts o1 to the pass-off side before release
 
 * second stage, dc path

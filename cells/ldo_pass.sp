@@ -28,6 +28,11 @@ xmgo vsg READY_VB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the common gate off 
 xms PG vsg srs VSS sg13_hv_nmos w=10u l=0.45u $ common gate, passes cs dvout/dt out of pg
 xmsb srs vbs sx VSS sg13_hv_nmos w=1u l=4u $ 0.5 uA standing current
 xmse sx READY_V VSS VSS sg13_hv_nmos w=1u l=0.45u $ off until ready
+* release sink: pulls pg down faster while the reference ramps, then hands over to the loop
+xmrs PG READY_VB rs1 VSS sg13_hv_nmos w=1u l=0.45u $ off once ready
+xmrr rs1 RUN_V rs2 VSS sg13_hv_nmos w=1u l=0.45u $ off before run
+xmrb rs2 vbs VSS VSS sg13_hv_nmos w=16u l=4u $ 8 uA, three times the second-stage sink
+
 xcm2 PG VOUT cap_cmim w=77.5u l=77.5u $ 9 pF inner miller around the pass device
 xcs VOUT srs cap_cmim w=63.2u l=63.2u $ cs, 6 pF, 10 uA out of pg at 1.7 V/us
 

@@ -6,15 +6,15 @@ xsf INN CAL_VB FB VSS sg13_hv_nmos w=10u l=0.45u $ fb to the amplifier in regula
 xsc INN CAL_V VREF VSS sg13_hv_nmos w=10u l=0.45u $ reference to the fb input during the search
 
 * soft-start ramp, 1 us time constant
-xrr VREF REFR VSS rhigh w=0.5u l=184u $ 500 kohm
-xcr REFR VSS cap_cmim w=36.5u l=36.5u $ 2 pF
+xrr VREF REFR VSS rppd w=0.5u l=480u $ 250 kohm, rppd because the rhigh model gave nan with the ramp across it
+xcr REFR VSS cap_cmim w=51.6u l=51.6u $ 4 pF
 
 * bypass during the search and once ready
 xbc REFR CAL_V VREF VSS sg13_hv_nmos w=10u l=0.45u $ under 2 kohm, so the ramp resistor adds no noise once ready
 xbr REFR READY_V VREF VSS sg13_hv_nmos w=10u l=0.45u
 
 * ramp start at 0 V between the search and run
-xdc REFR CAL_VB dn VSS sg13_hv_nmos w=1u l=0.45u $ discharges 2 pF within the preset cycle
+xdc REFR CAL_VB dn VSS sg13_hv_nmos w=1u l=0.45u $ discharges 4 pF within the preset cycle
 xdr dn RUN_VB VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 xwinn INN VSS cparasitic c=10f
