@@ -44,7 +44,7 @@ rload load 0 {1.2/iload}
 cload vout 0 {cload}
 
 .control
-optran 0 0 0 100n 200u 0
+optran 0 0 0 50n 200u 20u
 set wr_singlescale
 set wr_vecnames
 save i(vload) v(vout) v(en) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vin) i(vdvdd) v(xldo.xanalog.pg) v(xldo.cal_d) v(xldo.run_d)

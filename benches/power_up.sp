@@ -42,7 +42,7 @@ rload load 0 1.2k
 cload vout 0 100p
 
 .control
-optran 0 0 0 100n 200u 0
+optran 0 0 0 50n 200u 20u
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout) v(xldo.xanalog.pg) v(ready) v(en) i(vload)
