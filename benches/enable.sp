@@ -18,8 +18,9 @@ enable: whole regulator from EN, trim search in the loop
 .param vdd=1.8 dvdd=1.2 iload=1m cload=1f
 
 * supplies and reference
-vin vin 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+* supplies rise from 0 V, so the run starts without an operating point (uic)
+vin vin 0 pwl(0 0 0.5u {vdd})
+vdvdd dvdd 0 pwl(0 0 0.5u {dvdd})
 vref vref_source 0 0.4
 rref vref_source vref 1k
 
@@ -44,11 +45,10 @@ rload load 0 {1.2/iload}
 cload vout 0 {cload}
 
 .control
-optran 0 0 0 50n 200u 20u
 set wr_singlescale
 set wr_vecnames
 save i(vload) v(vout) v(en) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vin) i(vdvdd) v(xldo.xanalog.pg) v(xldo.cal_d) v(xldo.run_d)
-tran 10n 50u 0 50n
+tran 10n 50u 0 50n uic
 meas tran ready_us when v(ready)=0.6 rise=1
 meas tran vout_final avg v(vout) from=42u to=46u
 meas tran vout_peak max v(vout) from=20u to=50u

@@ -37,7 +37,7 @@ cload vout 0 100p
 .nodeset v(vout)=1.2 v(xldo.fb)=0.4 v(xldo.da)=0.64 v(xldo.db)=0.68 v(xldo.pg)=1.1 v(xldo.xcore.cg)=0.12 v(xldo.xcore.d2)=0.97 v(xldo.xcore.gfv)=0.79
 
 .control
-optran 0 0 0 50n 200u 20u
+optran 0 0 0 100n 100u 20u
 tran 2n 25u 0 10n
 meas tran before avg v(vout) from=3u to=5u
 meas tran lowest min v(vout) from=5u to=15u

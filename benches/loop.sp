@@ -55,7 +55,7 @@ cload vout 0 {cload}
 .nodeset v(vout)=1.2 v(vout_loop)=1.2 v(fb)=0.4 v(fb_loop)=0.4 v(da)=0.64 v(db)=0.68 v(pg)=1.1 v(xcore.cg)=0.12 v(xcore.d2)=0.97 v(xcore.gfv)=0.79
 
 .control
-optran 0 0 0 50n 200u 20u
+optran 0 0 0 100n 100u 20u
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

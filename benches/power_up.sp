@@ -42,11 +42,10 @@ rload load 0 1.2k
 cload vout 0 100p
 
 .control
-optran 0 0 0 50n 200u 20u
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout) v(xldo.xanalog.pg) v(ready) v(en) i(vload)
-tran 10n 250u 0 50n
+tran 10n 250u 0 50n uic
 
 * without DVDD
 meas tran vout_max_ramps max v(vout) from=0 to=125u

@@ -52,7 +52,7 @@ cbok bok 0 5f
 .nodeset v(vout)=1.2 v(xldo.fb)=0.4 v(xldo.da)=0.64 v(xldo.db)=0.68 v(xldo.pg)=1.1 v(xldo.xcore.cg)=0.12 v(xldo.xcore.d2)=0.97 v(xldo.xcore.gfv)=0.79
 
 .control
-optran 0 0 0 50n 200u 20u
+optran 0 0 0 100n 100u 20u
 foreach code 0 32 63
   alterparam code=$code
   reset

@@ -36,7 +36,7 @@ iload vout 0 pwl(0 10m 5u 10m 5.01u 10.5m)
 .nodeset v(vout)=1.2 v(xldo.fb)=0.4 v(xldo.da)=0.64 v(xldo.db)=0.68 v(xldo.pg)=1.1 v(xldo.xcore.cg)=0.12 v(xldo.xcore.d2)=0.97 v(xldo.xcore.gfv)=0.79
 
 .control
-optran 0 0 0 50n 200u 20u
+optran 0 0 0 100n 100u 20u
 tran 1n 10u 0 5n
 meas tran settled_peak max v(vout) from=9u to=10u
 meas tran settled_valley min v(vout) from=9u to=10u
