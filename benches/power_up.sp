@@ -49,8 +49,9 @@ tran 10n 250u 0 50n uic
 
 * without DVDD
 meas tran vout_max_ramps max v(vout) from=0 to=125u
-meas tran pg_gap_fast max par('v(vin)-v(xldo.xanalog.pg)') from=10u to=15u
-meas tran pg_gap_slow max par('v(vin)-v(xldo.xanalog.pg)') from=120u to=124u
+let gap = v(vin) - v(xldo.xanalog.pg)
+meas tran pg_gap_fast max gap from=10u to=15u
+meas tran pg_gap_slow max gap from=120u to=124u
 let vout_max_mv = vout_max_ramps*1000
 let hold_gap_mv = pg_gap_fast*1000
 if pg_gap_slow > pg_gap_fast
@@ -65,7 +66,7 @@ meas tran ready_after_drop max v(ready) from=172u to=199u
 * restart once the clock returns, then EN falls with the clock stopped
 meas tran vout_restart avg v(vout) from=235u to=241u
 let restart_error_mv = abs(vout_restart - 1.2)*1000
-meas tran off_time when par('v(xldo.xanalog.pg)-v(vin)')=-0.1 rise=last from=242u
+meas tran off_time when gap=0.1 fall=last from=242u
 let off_us = off_time*1e6 - 242
 print vout_max_mv hold_gap_mv drop_vout_max_mv ready_after_drop restart_error_mv off_us
 .endc

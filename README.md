@@ -57,7 +57,36 @@ This is a first cut on transistors, simulated from its schematics. Nothing is dr
 
 All figures come from the schematics (no layout is extracted yet), from the sign-off run named `signoff run signoff/ldo.toml` on the commit that carries this table. The limits are the specification's; the project's own rows come from its design review. Rows not met, and parts not built, are listed in signoff/pending with their figures.
 
-RESULTS_TABLE
+Figures from two kinds of run: "whole run" is `signoff run signoff/ldo.toml` on 2026-12-24 (the first whole run, before the enable and power-up decks moved to a supply ramp), "enable run" and "power-up run" are `signoff sim signoff/ldo.toml enable` and `signoff sim signoff/ldo.toml power_up` on the same day, after that change. Every figure is from the schematics.
+
+| row | limit | figure | where | run |
+|---|---|---|---|---|
+| function_typical, \|VOUT - 1.2 V\| after the search, no mismatch | at most 8 mV | 1.68 mV | tt | enable run |
+| output_error, after the search, 8 fixed-seed samples at each corner | at most 8 mV | 4.86 mV worst (0.11 to 4.86) | ss_cold sample 7 | enable run |
+| quiescent, 0.1 mA, clock stopped | at most 100 uA | 81.4 uA | tt | enable run |
+| enable_time (stretch) | at most 30 us | 28.5 us worst | ss_cold | enable run |
+| release_overshoot (project row), 0.1 mA, 0 and 100 pF | at most 60 mV | 134 mV, missed | ss_cold, 100 pF | enable run |
+| dropout, VIN 1.5 V, 10 mA | at most 12 mV | 0.56 mV worst | ff_hot 85 C | whole run |
+| regulation, 0.1 to 10 mA at 1.5 and 2.0 V | at most 12 mV | 0.78 mV worst of 5 measured | ff_hot 1.5 V | whole run |
+| phase_margin, both break points, 0.1 to 10 mA, 0 and 100 pF | at least 45 deg | 55.7 deg worst of 6 measured | ss_cold -20 C | whole run |
+| noise, 10 Hz to 100 kHz, 1 mA | at most 80 uVrms | 60.6 uVrms worst of 8 measured | ss_cold 85 C | whole run |
+| noise_stretch | at most 50 uVrms | 60.6 uVrms, missed | ss_cold 85 C | whole run |
+| psrr, 10 kHz, 10 mA, codes 0, 32, 63 | at least 40 dB | 53.2 dB worst of 8 measured | ss_cold | whole run |
+| undershoot, 0.1 to 10 mA in 1 us, 100 pF | at most 150 mV | 171 mV, missed | ss_cold 85 C | whole run |
+| trim_range, smaller side of the span | at least 15 mV | 15.6 mV least of 7 measured | ss_cold -20 C | whole run |
+| trim_lsb (project row), 85 C | at most 0.8 mV | 0.74 mV of 2 measured | tt | whole run |
+| divider_current | at least 4 uA | 6.25 uA | ss_cold | whole run |
+| bias_startup | at least 0.5 uA | 0.76 uA | ss_cold | whole run |
+| bias_start_time | at most 10 us | 0.71 us | ss_cold | whole run |
+| small_step_settles (project row), 0.5 mA step at 10 mA, 0 pF | at most 1 mV | 0.009 mV of 2 measured | ss_cold | whole run |
+| off_without_dvdd (project row), VIN to 2 V in 10 and 100 us, DVDD absent | at most 100 mV | 38.7 mV | ff_hot | power-up run |
+| hold_off_without_dvdd (project row), VIN less pg, DVDD absent | at most 100 mV | 1.8 mV | ss_cold | power-up run |
+| off_after_vin_drop (project row), VIN to 0 and back, EN high, clock stopped | at most 100 mV | 382 mV, missed | ss_cold | power-up run |
+| ready_low_after_vin_drop (project row) | at most 0.1 V | 0.00004 V | ff_hot | power-up run |
+| restart_after_vin_drop (project row), clock back after the drop | at most 8 mV | 0.54 mV | ss_cold | power-up run |
+| off_time (project row), EN falling with the clock stopped | at most 1 us | 0.09 us | ss_cold | power-up run |
+
+Some runs of the AC and DC benches stop while ngspice looks for their operating point; signoff/pending lists which, with the figures of the runs that finished. The model, the logic's command benches and flow, and the layout are not measured yet.
 
 ## Use
 
