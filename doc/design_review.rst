@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Release with o1 low puts VIN on the load: VOUT passes 1.32 V within about 13 ns at ff_hot, 0.1 mA.
      - serious
      - A preset cycle lifts o1 to the pass-off side before run; the reference ramps from 0 V; the SRE is enabled only at READY.
-     - row release_overshoot (enable, 0.1 mA, 0 and 100 pF, every corner). The sign of the last decision is set by each sample's offset and not forced by the bench.
+     - row release_overshoot (enable, 0.1 mA, 0 and 100 pF, every corner), missed at ss_cold with 134 mV (open). The sign of the last decision is set by each sample's offset and not forced by the bench.
    * - 3
      - Capacitance at fb turns the CF1 lead into a lag.
      - serious
@@ -96,4 +96,4 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - After READY, with the clock stopped, a VIN collapse either leaves run high or leaves the output off with no clock to restart it.
      - serious
      - bias_ok low resets the sequencer and READY asynchronously, so run drops and the pass gate returns to VIN without the clock. The clock is required while EN is high and READY low.
-     - rows off_after_vin_drop, ready_low_after_vin_drop and restart_after_vin_drop (power_up).
+     - rows off_after_vin_drop, ready_low_after_vin_drop and restart_after_vin_drop (power_up). READY and run drop and the output restarts with the clock, but VOUT still reaches 382 mV at ss_cold while VIN returns (off_after_vin_drop, open).
