@@ -4,7 +4,7 @@
 xmp VOUT PG VIN VIN sg13_hv_pmos w=2500u l=0.4u ng=250 $ 10 mA at 0.29 V drop with pg at 0.2 V, ss and 85 C
 
 * feedforward sink
-xmf1 VOUT O1 VSS VSS sg13_hv_nmos w=320u l=5u ng=16 $ 8x the second-stage input device, 40 uA keeps the output pole above the crossover at 0.1 mA and 100 pF
+xmf1 VOUT O1 VSS VSS sg13_hv_nmos w=320u l=5u ng=16 $ 8x the second-stage input device, about 32 uA keeps the output pole above the crossover at 0.1 mA and 100 pF
 
 * hold-off: pg at VIN unless en, run and bias_ok are all high
 xna1 nh EN_V VIN VIN sg13_hv_pmos w=0.5u l=0.45u $ nand3 pull-ups, minimum size
