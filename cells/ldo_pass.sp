@@ -33,7 +33,8 @@ xmrs PG READY_VB rs1 VSS sg13_hv_nmos w=1u l=0.45u $ off once ready
 xmrr rs1 RUN_V rs2 VSS sg13_hv_nmos w=1u l=0.45u $ off before run
 xmrb rs2 vbs VSS VSS sg13_hv_nmos w=16u l=4u $ 8 uA, three times the second-stage sink
 
-xcm2 PG VOUT cap_cmim w=77.5u l=77.5u $ 9 pF inner miller around the pass device
+xcm2a PG VOUT cap_cmim w=54.8u l=54.8u $ inner miller around the pass device, two halves of 4.5 pF, each under the largest mim device
+xcm2b PG VOUT cap_cmim w=54.8u l=54.8u
 xcs VOUT srs cap_cmim w=63.2u l=63.2u $ cs, 6 pF, 10 uA out of pg at 1.7 V/us
 
 xwpg PG VSS cparasitic c=50f
