@@ -13,6 +13,7 @@ enable: whole regulator from EN, trim search in the loop
 .include ../cells/ldo_pass.sp
 .include ../cells/ldo_divider.sp
 .include ../cells/ldo_latch.sp
+.include ../cells/ldo_discharge.sp
 * every node gets 1 gohm to ground, so nodes that float while the regulator is off still converge
 .option rshunt=1e9
 .param vdd=1.8 dvdd=1.2 iload=1m cload=1f
@@ -59,6 +60,21 @@ let vout_error_mv = abs(vout_final - 1.2)*1000
 let overshoot_mv = (vout_peak - vout_final)*1000
 let iq_ua = -(supply_ua + logic_ua + load_ua)*1e6
 print vout_error_mv overshoot_mv iq_ua
+
+* output while EN is still low, over the supply ramp
+meas tran vout_off max v(vout) from=0 to=1u
+let off_ramp_mv = vout_off*1000
+print off_ramp_mv
 wrdata enable_waveform.txt v(vout) v(en)
+
+* final code from the trim pins
+meas tran code_bit5 find v(trim5) at=46u
+meas tran code_bit4 find v(trim4) at=46u
+meas tran code_bit3 find v(trim3) at=46u
+meas tran code_bit2 find v(trim2) at=46u
+meas tran code_bit1 find v(trim1) at=46u
+meas tran code_bit0 find v(trim0) at=46u
+let final_code = 32*(code_bit5 gt 0.5) + 16*(code_bit4 gt 0.5) + 8*(code_bit3 gt 0.5) + 4*(code_bit2 gt 0.5) + 2*(code_bit1 gt 0.5) + (code_bit0 gt 0.5)
+print final_code
 .endc
 .end

@@ -13,6 +13,7 @@ power_up: VIN without DVDD, a VIN drop with the clock stopped, and EN falling wi
 .include ../cells/ldo_pass.sp
 .include ../cells/ldo_divider.sp
 .include ../cells/ldo_latch.sp
+.include ../cells/ldo_discharge.sp
 * every node gets 1 gohm to ground, so nodes that float while the regulator is off still converge
 .option rshunt=1e9
 .param vdd=1.8 dvdd=1.2

@@ -25,17 +25,24 @@ xmpg pgs IBP VIN VIN sg13_hv_pmos w=4u l=4u $ 1 uA to the common-gate bias
 xmpge vsg READY_VB pgs VIN sg13_hv_pmos w=1u l=0.45u $ off until ready
 xmgd vsg vsg VSS VSS sg13_hv_nmos w=1u l=4u $ about 0.8 V, one vgs above the source node
 xmgo vsg READY_VB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the common gate off before ready
-xms PG vsg srs VSS sg13_hv_nmos w=10u l=0.45u $ common gate, passes cs dvout/dt out of pg
+xms sp vsg srs VSS sg13_hv_nmos w=10u l=0.45u $ common gate, passes cs dvout/dt to the mirrors
 xmsb srs vbs sx VSS sg13_hv_nmos w=1u l=4u $ 0.5 uA standing current
 xmse sx READY_V VSS VSS sg13_hv_nmos w=1u l=0.45u $ off until ready
+* The offset sink takes 0.6 uA from the mirrored 0.5 uA standing current, so the output mirror
+* carries nothing at rest and the enhancer stays out of the small-signal loop.
+xsd sp sp VIN VIN sg13_hv_pmos w=2u l=1u $ diode
+xsm sn sp VIN VIN sg13_hv_pmos w=2u l=1u $ 1:1 copy
+xso sn vbs VSS VSS sg13_hv_nmos w=1.2u l=4u $ 0.6 uA offset, 1.2 times the standing current
+xsn sn sn VSS VSS sg13_hv_nmos w=1u l=1u $ diode of the output mirror
+xsg PG sn VSS VSS sg13_hv_nmos w=8u l=1u ng=8 $ eight times the excess, pulls pg down on a dip
 * release sink: pulls pg down faster while the reference ramps, then hands over to the loop
-xmrs PG READY_VB rs1 VSS sg13_hv_nmos w=1u l=0.45u $ off once ready
-xmrr rs1 RUN_V rs2 VSS sg13_hv_nmos w=1u l=0.45u $ off before run
-xmrb rs2 vbs VSS VSS sg13_hv_nmos w=16u l=4u $ 8 uA, three times the second-stage sink
+xmrs PG READY_VB rs1 VSS sg13_hv_nmos w=2u l=0.45u $ off once ready
+xmrr rs1 RUN_V rs2 VSS sg13_hv_nmos w=2u l=0.45u $ off before run
+xmrb rs2 vbs VSS VSS sg13_hv_nmos w=24u l=4u $ 12 uA, so VOUT can rise at 1.2 V/us against cm2 and the loop follows the ramp
 
 xcm2a PG VOUT cap_cmim w=54.8u l=54.8u $ inner miller around the pass device, two halves of 4.5 pF, each under the largest mim device
 xcm2b PG VOUT cap_cmim w=54.8u l=54.8u
-xcs VOUT srs cap_cmim w=63.2u l=63.2u $ cs, 6 pF, 10 uA out of pg at 1.7 V/us
+xcs VOUT srs cap_cmim w=63.2u l=63.2u $ cs, 6 pF, couples a vout dip into the common gate
 
 xwpg PG VSS cparasitic c=50f
 xwout VOUT VSS cparasitic c=100f
