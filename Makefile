@@ -1,7 +1,8 @@
 IVERILOG ?= iverilog
 VVP      ?= vvp
+PYTHON_EXE ?= python3
 
-all: build/rtl/trim_ctrl.vvp
+all: build/rtl/trim_ctrl.vvp build/layout/ldo_core.gds
 
 build/rtl/trim_ctrl.vvp: rtl/trim_ctrl.sv
 	mkdir -p $(@D)
@@ -15,10 +16,24 @@ build/tests/logic/trim_ctrl_tb.vvp: rtl/trim_ctrl.sv tests/logic/trim_ctrl_tb.sv
 check-logic: build/tests/logic/trim_ctrl_tb.vvp
 	$(VVP) -N $<
 
-test: check-logic
+# drawn core
+build/layout/ldo_core.gds: layout/ldo_core.py
+	mkdir -p $(@D)
+	$(PYTHON_EXE) layout/ldo_core.py $@
+
+layout: build/layout/ldo_core.gds
+
+layout-rules: build/layout/ldo_core.gds
+	$(PYTHON_EXE) layout/rule_check.py $<
+
+# the picture is committed; remake it after a change to the drawing
+layout-picture: build/layout/ldo_core.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/layout.png
+
+test: check-logic layout-rules
 	python3 -m pytest -q tests
 
 clean:
-	rm -rf build/rtl build/tests
+	rm -rf build/rtl build/tests build/layout
 
-.PHONY: all check-logic test clean
+.PHONY: all check-logic layout layout-rules layout-picture test clean

@@ -23,7 +23,6 @@ xmna cg DB VSS VSS sg13_hv_nmos w=40u l=5u ng=4 $ mirror output
 * bottom plates on VOUT, where their parasitic is lost in the load
 xca1 cg VOUT cap_cmim w=54.8u l=54.8u $ ca, two halves of 4.5 pF, each under the largest mim device
 xca2 cg VOUT cap_cmim w=54.8u l=54.8u
-xwcg cg VSS cparasitic c=20f
 
 * trim dac, offset binary steering
 * Every weight is built from one 0.75/18 um finger of 9 nA (half a unit), so the half step and the
@@ -75,8 +74,5 @@ xrfv2 rf1 rf2 VSS rhigh w=0.5u l=184u
 xrfv3 rf2 rf3 VSS rhigh w=0.5u l=184u
 xrfv4 rf3 gfv VSS rhigh w=0.5u l=184u
 
-xwda DA VSS cparasitic c=30f
 xc1 DA VSS cap_cmim w=31.6u l=31.6u $ 1.5 pF at o1, lowers the gain of the inner ca loop
-xwdb DB VSS cparasitic c=20f
-xwpg PG VSS cparasitic c=30f
 .ends ldo_core
