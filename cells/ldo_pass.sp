@@ -4,7 +4,12 @@
 xmp VOUT PG VIN VIN sg13_hv_pmos w=2500u l=0.4u ng=250 $ 10 mA at 0.29 V drop with pg at 0.2 V, ss and 85 C
 
 * feedforward sink
-xmf1 VOUT O1 VSS VSS sg13_hv_nmos w=320u l=5u ng=16 $ 8x the second-stage input device, about 32 uA keeps the output pole above the crossover at 0.1 mA and 100 pF
+* The sink gate is cut from o1 while the pass is held off, so its 5 pF does not divide the
+* search's integration gain. It is parked at VIN meanwhile, where the preset leaves o1, so the
+* release starts from the same charge as with the gate tied to o1.
+xmf1 VOUT gf VSS VSS sg13_hv_nmos w=320u l=5u ng=16 $ 8x the second-stage input device, about 32 uA keeps the output pole above the crossover at 0.1 mA and 100 pF
+xmfs gf go O1 VSS sg13_hv_nmos w=40u l=0.45u ng=4 $ on in regulation, under 2 kohm at ss_cold so the pole with the sink gate stays far above the crossover
+xmfp gf go VIN VIN sg13_hv_pmos w=2u l=0.45u $ parks the sink gate at VIN before run
 
 * hold-off: pg at VIN unless en, run and bias_ok are all high
 xna1 nh EN_V VIN VIN sg13_hv_pmos w=0.5u l=0.45u $ nand3 pull-ups, minimum size
@@ -28,9 +33,13 @@ xmgo vsg READY_VB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the common gate off 
 xms sp vsg srs VSS sg13_hv_nmos w=10u l=0.45u $ common gate, passes cs dvout/dt to the mirrors
 xmsb srs vbs sx VSS sg13_hv_nmos w=1u l=4u $ 0.5 uA standing current
 xmse sx READY_V VSS VSS sg13_hv_nmos w=1u l=0.45u $ off until ready
-* The offset sink takes 0.6 uA from the mirrored 0.5 uA standing current, so the output mirror
-* carries nothing at rest and the enhancer stays out of the small-signal loop.
 xsd sp sp VIN VIN sg13_hv_pmos w=2u l=1u $ diode
+* linear copy onto pg, a small-signal path that the loop's phase margin depends on
+xsl sl sp VIN VIN sg13_hv_pmos w=2u l=1u $ 1:1 copy
+xsld sl sl VSS VSS sg13_hv_nmos w=1u l=1u $ diode
+xslo PG sl VSS VSS sg13_hv_nmos w=1u l=1u $ 1:1 onto pg
+* Class-B copy: the offset sink takes 0.6 uA from the mirrored 0.5 uA standing current, so this
+* mirror carries nothing at rest and adds eight times the excess only on a dip.
 xsm sn sp VIN VIN sg13_hv_pmos w=2u l=1u $ 1:1 copy
 xso sn vbs VSS VSS sg13_hv_nmos w=1.2u l=4u $ 0.6 uA offset, 1.2 times the standing current
 xsn sn sn VSS VSS sg13_hv_nmos w=1u l=1u $ diode of the output mirror
