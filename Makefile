@@ -33,7 +33,17 @@ layout-picture: build/layout/ldo_core.gds
 test: check-logic layout-rules
 	python3 -m pytest -q tests
 
+# shortest benches at the crossings of the ranges, outside CI; results go to doc/crossings.rst
+CROSSING_CORNERS = ff_low_supply,ss_high_supply,ss_fast_passives,ff_slow_passives
+CROSSING_BENCHES = dc trim_dac startup loop
+
+crossings: all
+	mkdir -p build
+	signoff sim crossings/ldo_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--at temp=-20,85 --samples 0 --out build/crossings > build/crossings.log 2>&1; \
+		status=$$?; cat build/crossings.log; exit $$status
+
 clean:
 	rm -rf build/rtl build/tests build/layout
 
-.PHONY: all check-logic layout layout-rules layout-picture test clean
+.PHONY: all check-logic layout layout-rules layout-picture crossings test clean

@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - 4
      - A soft-start RC left in the reference path adds noise and an offset that the search never sees.
      - serious
-     - The 500 kohm ramp resistor is shorted by a 10 um switch during the search and once READY is high; both inputs pass through one matched switch each in every mode.
+     - The 250 kohm ramp resistor is shorted by a 10 um switch during the search and once READY is high. In regulation INP passes two 10 um switches in series (the bypass and the always-on input switch) and INN one (the fb switch); the search compares the two inputs through the same input switches as regulation.
      - rows noise and noise_stretch (released state). A per-switch noise list and a run against a reference tied straight to the amplifier are not made yet (pending).
    * - 5
      - Supply ripple enters in proportion to the trim code.
@@ -55,7 +55,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - 9
      - The undershoot budget does not close with a 100 ns SRE.
      - serious
-     - The SRE couples VOUT through 2 pF into a common-gate device that pulls the pass gate down as soon as VOUT falls.
+     - The SRE couples VOUT through 6 pF into a common-gate device; its current, less a 0.6 uA offset, is mirrored eight times onto the pass gate, so the enhancer carries nothing at rest and pulls the gate down as soon as VOUT falls.
      - row undershoot (load_step, every corner and temperature). The recorded run with the SRE off is not made yet (pending).
    * - 10
      - A sign-only search leaves a residue of one LSB, not half.
@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - 13
      - The CPU budget counted 24 enable runs where the rows need 28.
      - moderate
-     - The enable deck ends at 40 us; circuit faults are aimed at the short trim_dac bench.
+     - The enable deck ends at 50 us; circuit faults are aimed at the short trim_dac bench.
      - the time of the whole sign-off run, recorded in the README.
    * - 14
      - The noise table counted the input switches as suppressed.

@@ -7,7 +7,7 @@ Regulator loop
 --------------
 
 Inner Ca loop unstable
-   With Ca at 2.4 pF the loop broken at the amplifier input showed 83 degrees at every load, while the loop broken at VOUT crossed unity near 10 MHz with -50 degrees at 1 mA and 100 pF. The path VOUT, Ca, the common-gate node, o1, the second stage and the pass device integrates twice (at o1 and at pg) before the output pole. Fix: 1.5 pF from o1 to ground, a 1:2 second-stage mirror, a Miller capacitor from pg to VOUT, a larger Ca and a 40 uA minimum pass current, which together bring the output break to the same crossover region as the input break.
+   With Ca at 2.4 pF the loop broken at the amplifier input showed 83 degrees at every load, while the loop broken at VOUT crossed unity near 10 MHz with -50 degrees at 1 mA and 100 pF. The path VOUT, Ca, the common-gate node, o1, the second stage and the pass device integrates twice (at o1 and at pg) before the output pole. Fix: 1.5 pF from o1 to ground, a 1:2 second-stage mirror, a Miller capacitor from pg to VOUT, a larger Ca and a minimum pass current of 32 to 42 uA from the feedforward sink, which together bring the output break to the same crossover region as the input break.
 
 A stronger second stage made the margin worse
    Doubling the current of the pg mirror raised the inner-loop crossover into the output pole at 0.1 mA and 100 pF (margin from 26 to 18 degrees). Fix: the mirror was halved instead.
@@ -25,7 +25,7 @@ AC-boost gate held at its power-down level
    A pseudo-resistor biased the AC-boost gate; after an enable it kept the gate near 0 V for milliseconds, so the loop in the enable run was not the loop of the AC bench. Fix: 2 Mohm of rhigh, which settles in a few microseconds.
 
 Quiescent current over the limit
-   A feedforward sink sized as 8 times the second-stage input drew 59 uA once o1 settled above the mirror level, for 103 uA in all at 0.1 mA. Fix: the second-stage currents were lowered so the sink carries about 32 uA.
+   A feedforward sink sized as 8 times the second-stage input drew 59 uA once o1 settled above the mirror level, for 103 uA in all at 0.1 mA. Fix: the second-stage currents were lowered so the sink carries 32 to 42 uA over the corners.
 
 Simulation
 ----------
@@ -46,13 +46,28 @@ Slow release
    After run, the 2.5 uA pg sink slewed the pass gate and its Miller capacitor at 0.2 V/us, so VOUT reached its window only at 33 us. Fix: an 8 uA sink on pg while run is high and READY low.
 
 Undershoot at ss
-   With a 2 pF sense capacitor the slew-rate enhancer left 162 mV of undershoot at ss_cold. A 6 pF capacitor brought it to 115 mV in the first-cut run; the whole run still shows 165 to 171 mV at ss_cold (open, listed).
+   With a 2 pF sense capacitor the slew-rate enhancer left 162 mV of undershoot at ss_cold. A 6 pF capacitor brought it to 115 mV in the first-cut run, and the whole run showed 165 to 171 mV at ss_cold. The enhancer's common-gate device passed only Cs dVOUT/dt, about 7 uA, into a pass gate that needs about 3 pC to move 0.4 V. Fix: the common-gate current is mirrored, less a 0.6 uA offset, eight times onto the pass gate, so the enhancer carries nothing at rest. `signoff sim signoff/ldo.toml load_step --corner tt,ss_cold,ff_hot` then gave 62 to 91 mV (worst at ss_cold 85 C), and a copy of the ss_cold 85 C run with the enhancer's enable held low gave 308 mV. The output mirror passes 0.4 V about 35 ns after the load starts to rise, with VOUT 50 mV down.
+
+Release overshoot at ss_cold
+   At ss_cold, 0.1 mA and 100 pF the output peaked 97 to 134 mV above its final value after release. The 12 kohm load and the 1 us reference ramp ask VOUT to rise at 1.2 V/us, while the pass-gate sinks (8 uA during the release and 1.9 uA from the second stage) slew pg against the 9 pF Miller capacitor at about 1.1 V/us, so o1 saturated near 0.1 V and recovered only after VOUT had passed its target. A 24 uA release sink held o1 high against the sink and left a 125 mV dip when READY turned the sink off, and 6 pF from VIN to pg delayed the pass device's turn-on and gave 99 mV. Fix: a 12 uA release sink. `signoff sim signoff/ldo.toml enable --corner tt,ss_cold,ff_hot --samples 0` gave 4.8 to 16.5 mV (worst at ff_hot, 100 pF).
+
+Output rises while EN is low during a fast supply ramp (open)
+   In the enable deck VIN and DVDD rise in 0.5 us with EN low. Below about 0.8 V of VIN no VIN-domain gate can hold pg at VIN, while the 2.5 mm pass device already conducts, and 1 pF of drain junction couples the ramp onto VOUT. The output reached 171 to 411 mV (tt, ss_cold and ff_hot, 0.1 and 1 mA, worst at tt with no load capacitance). A pull-down on VOUT driven from DVDD while run is low (ldo_discharge), a 40 um hold-off device with a pull-down on its gate, and 3 to 8 pF from VIN to pg each left the worst case above 300 mV in copies of that run. It stays listed in signoff/pending.
+
+Output rises while VIN returns after a drop (open)
+   When VIN collapses with EN high, the loop and the enhancer pull pg down as VOUT falls, and the Miller capacitor then drives pg to -0.56 V as VOUT reaches 0. When VIN returns, the pass device conducts from about 0.3 V of VIN, long before the hold-off can act, and VOUT reached 382 mV at ss_cold. The DVDD-driven pull-down on VOUT brought it to 336 mV. It stays listed in signoff/pending.
 
 Load current source at power-up
    A 1 mA current source on VOUT pulled the output to -0.76 V while the pass device was held off. Fix: the enable and power-up benches load the output with a resistor.
 
 Blocks
 ------
+
+Mirror at the edge of saturation
+   The cascode gate diode (0.6/4 um at 0.5 uA) left the NMOS mirror 0.100 V of drain voltage against a saturation voltage of 0.134 V at ss and -20 C. Fix: a weaker diode (0.3/6 um), which gives the mirror 0.24 to 0.29 V against 0.14 to 0.17 V over the corners and both temperatures, and its cascodes 0.30 to 0.51 V, in a core-only operating point.
+
+Unequal trim DAC fingers
+   The 0.75 um unit and 0.375 um half cells carried 1.15 and 0.71 units of the wide fingers' current, so the half step was 0.71 LSB. Fix: every weight is built from one 0.75/18 um finger of 9.0 nA at tt (9.4 nA at ss and -20 C, 8.6 nA at ff and 85 C against 9.0 and 9.1 nA for half of the old wide unit).
 
 Bias stuck near zero with bias_ok high
    The bias_ok detector copied its load from the PMOS gate, which moves long before the NMOS gate during a kick, so it stopped the kick with the reference near zero. Fix: the detector load is copied from the NMOS gate.
