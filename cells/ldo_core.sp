@@ -67,9 +67,9 @@ xm14 PG vbn1 VSS VSS sg13_hv_nmos w=5u l=4u $ 2.5 uA sink at tt (1.9 uA at ss an
 * ac-boost path through cm
 xcm DA gfv cap_cmim w=26u l=26u $ cm, 1 pF
 xmfv d2 gfv VSS VSS sg13_hv_nmos w=2u l=4u $ 1 uA at tt (0.6 uA at ss and -20 C), small beside the pg sink so pg can still reach 0.2 V
-* 2 mohm to the nmos reference, corner 80 khz with cm. A pseudo-resistor held the gate
+* 2.4 mohm to the nmos reference, corner about 64 khz with cm. A pseudo-resistor held the gate
 * at its power-down level for milliseconds after each enable.
-xrfv1 vbn1 rf1 VSS rhigh w=0.5u l=184u $ four 500 kohm segments
+xrfv1 vbn1 rf1 VSS rhigh w=0.5u l=184u $ four segments of 596 kohm at tt (effective width 0.42 um)
 xrfv2 rf1 rf2 VSS rhigh w=0.5u l=184u
 xrfv3 rf2 rf3 VSS rhigh w=0.5u l=184u
 xrfv4 rf3 gfv VSS rhigh w=0.5u l=184u
