@@ -12,8 +12,9 @@ dc: output over load at the corner's supply, trim at mid-scale
 .include ../cells/ldo_pass.sp
 .include ../cells/ldo_divider.sp
 .include ../cells/ldo_latch.sp
-* every node gets 1 gohm to ground, so nodes that float while the regulator is off still converge
-.option rshunt=1e9
+.include ../cells/ldo_discharge.sp
+* 1 Tohm from every node: 1 Gohm held the gate behind the 2 Mohm string of the second stage 14 mV low
+.option rshunt=1e12
 .param vdd=1.8 dvdd=1.2 code=32 iload=1m
 
 * supplies and reference
@@ -48,23 +49,38 @@ xldo vin 0 dvdd vout vref en run low low low low low ready t5 t4 t3 t2 t1 t0 dec
 iload vout 0 {iload}
 cdec dec 0 5f
 cbok bok 0 5f
-.nodeset v(vout)=1.2 v(xldo.fb)=0.4 v(xldo.da)=0.64 v(xldo.db)=0.68 v(xldo.pg)=1.1 v(xldo.xcore.cg)=0.12 v(xldo.xcore.d2)=0.97 v(xldo.xcore.gfv)=0.79
+.nodeset v(vout)=1.2 v(xldo.fb)=0.4
+.include released_nodeset.inc
 
 .control
-optran 0 0 0 100n 100u 20u
-save v(vout) @n.xldo.xdivider.xrf2.nr1[ibody]
+save all @n.xldo.xdivider.xrf2b.nr1[ibody]
+set released = ( )
 foreach load 0.1m 0.3m 1m 3m 10m
-  alter iload dc = $load
+  alterparam iload = $load
+  reset
+  .include released_seed.inc
   op
+  set released = ( $released $curplot )
+  let released_fb = v(xldo.fb)
+  let released_window = 0.005
+  .include released_check.inc
 end
-let full_load_error_mv = abs(op5.vout - 1.2)*1000
-let vout_error_mv = abs(op3.vout - 1.2)*1000
-let divider_ua = abs(op3.@n.xldo.xdivider.xrf2.nr1[ibody])*1e6
-let load_error_mv = abs(op1.vout - 1.2)*1000
-foreach plot op2 op3 op4 op5
+
+* loads in order 0.1, 0.3, 1, 3 and 10 mA
+let load_error_mv = 0
+let count = 0
+foreach plot $released
+  let count = count + 1
   let error_mv = abs({$plot}.vout - 1.2)*1000
   if error_mv > load_error_mv
     let load_error_mv = error_mv
+  end
+  if count = 3
+    let vout_error_mv = error_mv
+    let divider_ua = abs({$plot}.@n.xldo.xdivider.xrf2b.nr1[ibody])*1e6
+  end
+  if count = 5
+    let full_load_error_mv = error_mv
   end
 end
 print full_load_error_mv load_error_mv vout_error_mv divider_ua

@@ -11,8 +11,9 @@ load_step: 0.1 to 10 mA in 1 us with 100 pF, released state
 .include ../cells/ldo_pass.sp
 .include ../cells/ldo_divider.sp
 .include ../cells/ldo_latch.sp
-* every node gets 1 gohm to ground, so nodes that float while the regulator is off still converge
-.option rshunt=1e9
+.include ../cells/ldo_discharge.sp
+* 1 Tohm from every node: 1 Gohm held the gate behind the 2 Mohm string of the second stage 14 mV low
+.option rshunt=1e12
 .param vdd=1.8 dvdd=1.2
 
 * supplies and reference
@@ -34,10 +35,16 @@ cbok bok 0 5f
 * load
 iload vout 0 pwl(0 0.1m 5u 0.1m 6u 10m 15u 10m 16u 0.1m)
 cload vout 0 100p
-.nodeset v(vout)=1.2 v(xldo.fb)=0.4 v(xldo.da)=0.64 v(xldo.db)=0.68 v(xldo.pg)=1.1 v(xldo.xcore.cg)=0.12 v(xldo.xcore.d2)=0.97 v(xldo.xcore.gfv)=0.79
+.nodeset v(vout)=1.2 v(xldo.fb)=0.4
+.include released_nodeset.inc
 
 .control
-optran 0 0 0 100n 100u 20u
+save all
+.include released_seed.inc
+op
+let released_fb = v(xldo.fb)
+let released_window = 0.005
+.include released_check.inc
 tran 2n 25u 0 10n
 meas tran before avg v(vout) from=3u to=5u
 meas tran lowest min v(vout) from=5u to=15u

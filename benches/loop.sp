@@ -10,8 +10,9 @@ loop: Tian's double injection at the amplifier input and at the output
 .include ../cells/ldo_pass.sp
 .include ../cells/ldo_divider.sp
 .include ../cells/ldo_latch.sp
-* every node gets 1 gohm to ground, so nodes that float while the regulator is off still converge
-.option rshunt=1e9
+.include ../cells/ldo_discharge.sp
+* 1 Tohm from every node: 1 Gohm held the gate behind the 2 Mohm string of the second stage 14 mV low
+.option rshunt=1e12
 .param vdd=1.8 dvdd=1.2 iload=1m cload=0
 
 * supplies and reference
@@ -38,6 +39,7 @@ xcore vin 0 ibc inp inn vout_loop da db pg eq_v eq_vb preset_vb half_v half_vb
 xpass vin 0 pg da vout ibp en_v run_v bok_v ready_v ready_vb ldo_pass
 xdivider vout_loop fb 0 ldo_divider
 xlatch vin 0 da db strobe_v strobe_vb dec_v ldo_latch
+xdischarge vout 0 dvdd high ldo_discharge
 xwfb fb 0 cparasitic c=10f
 xwout vout 0 cparasitic c=200f
 cdec dec_d 0 5f
@@ -52,16 +54,22 @@ iout 0 vout dc 0 ac 0
 iload vout 0 {iload}
 cload vout 0 {cload}
 
-.nodeset v(vout)=1.2 v(vout_loop)=1.2 v(fb)=0.4 v(fb_loop)=0.4 v(da)=0.64 v(db)=0.68 v(pg)=1.1 v(xcore.cg)=0.12 v(xcore.d2)=0.97 v(xcore.gfv)=0.79
+.nodeset v(vout)=1.2 v(vout_loop)=1.2 v(fb)=0.4 v(fb_loop)=0.4
+.include loop_nodeset.inc
 
 .control
-optran 0 0 0 100n 100u 20u
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 foreach load 0.1m 1m 10m
+  alterparam iload = $load
+  reset
+  .include loop_seed.inc
+  op
+  let released_fb = v(fb)
+  let released_window = 0.005
+  .include loop_check.inc
   foreach capacitance 0p 100p
-    alter iload dc = $load
     alter cload c = $capacitance
     alter vfb ac = 1
     ac dec 20 10 100meg

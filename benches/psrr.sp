@@ -12,8 +12,9 @@ psrr: supply rejection at 10 mA for trim codes 0, 32 and 63
 .include ../cells/ldo_pass.sp
 .include ../cells/ldo_divider.sp
 .include ../cells/ldo_latch.sp
-* every node gets 1 gohm to ground, so nodes that float while the regulator is off still converge
-.option rshunt=1e9
+.include ../cells/ldo_discharge.sp
+* 1 Tohm from every node: 1 Gohm held the gate behind the 2 Mohm string of the second stage 14 mV low
+.option rshunt=1e12
 .param vdd=1.8 dvdd=1.2 code=32 iload=10m
 
 * supplies and reference
@@ -49,22 +50,31 @@ iload vout 0 {iload}
 cdec dec 0 5f
 cbok bok 0 5f
 
-.nodeset v(vout)=1.2 v(xldo.fb)=0.4 v(xldo.da)=0.64 v(xldo.db)=0.68 v(xldo.pg)=1.1 v(xldo.xcore.cg)=0.12 v(xldo.xcore.d2)=0.97 v(xldo.xcore.gfv)=0.79
+.nodeset v(vout)=1.2 v(xldo.fb)=0.4
+.include released_nodeset.inc
 
 .control
-optran 0 0 0 100n 100u 20u
+save all
+set rejection_plots = ( )
 foreach code 0 32 63
   alterparam code=$code
   reset
+  .include released_seed.inc
+  op
+  let released_fb = v(xldo.fb)
+  let released_window = 0.04
+  .include released_check.inc
   ac dec 10 1k 100k
   meas ac rejection_code{$code}_db find vdb(vout) at=10k
+  let rejection_db = rejection_code{$code}_db
+  set rejection_plots = ( $rejection_plots $curplot )
 end
-let worst = ac1.rejection_code0_db
-if ac2.rejection_code32_db > worst
-  let worst = ac2.rejection_code32_db
-end
-if ac3.rejection_code63_db > worst
-  let worst = ac3.rejection_code63_db
+let worst = -1000
+foreach plot $rejection_plots
+  let rejection_here = {$plot}.rejection_db
+  if rejection_here > worst
+    let worst = rejection_here
+  end
 end
 let psrr_10k_db = -worst
 print psrr_10k_db

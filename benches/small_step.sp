@@ -11,8 +11,9 @@ small_step: a 0.5 mA step at 10 mA with no load capacitance must settle
 .include ../cells/ldo_pass.sp
 .include ../cells/ldo_divider.sp
 .include ../cells/ldo_latch.sp
-* every node gets 1 gohm to ground, so nodes that float while the regulator is off still converge
-.option rshunt=1e9
+.include ../cells/ldo_discharge.sp
+* 1 Tohm from every node: 1 Gohm held the gate behind the 2 Mohm string of the second stage 14 mV low
+.option rshunt=1e12
 .param vdd=1.8 dvdd=1.2
 
 * supplies and reference
@@ -33,10 +34,16 @@ cbok bok 0 5f
 
 * load
 iload vout 0 pwl(0 10m 5u 10m 5.01u 10.5m)
-.nodeset v(vout)=1.2 v(xldo.fb)=0.4 v(xldo.da)=0.64 v(xldo.db)=0.68 v(xldo.pg)=1.1 v(xldo.xcore.cg)=0.12 v(xldo.xcore.d2)=0.97 v(xldo.xcore.gfv)=0.79
+.nodeset v(vout)=1.2 v(xldo.fb)=0.4
+.include released_nodeset.inc
 
 .control
-optran 0 0 0 100n 100u 20u
+save all
+.include released_seed.inc
+op
+let released_fb = v(xldo.fb)
+let released_window = 0.005
+.include released_check.inc
 tran 1n 10u 0 5n
 meas tran settled_peak max v(vout) from=9u to=10u
 meas tran settled_valley min v(vout) from=9u to=10u
