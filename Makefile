@@ -43,7 +43,14 @@ crossings: all
 		--at temp=-20,85 --samples 0 --out build/crossings > build/crossings.log 2>&1; \
 		status=$$?; cat build/crossings.log; exit $$status
 
+# records too long for the sign-off run; results go to doc/trim.rst
+null-sweep: all
+	signoff sim records/ldo_records.toml null_sweep --corner tt,ss_cold,ff_hot --out build/records/null_sweep
+
+latch-offset: all
+	signoff sim records/ldo_records.toml latch_offset --corner tt,ss_cold,ff_hot --out build/records/latch_offset
+
 clean:
 	rm -rf build/rtl build/tests build/layout
 
-.PHONY: all check-logic layout layout-rules layout-picture crossings test clean
+.PHONY: all check-logic layout layout-rules layout-picture crossings null-sweep latch-offset test clean

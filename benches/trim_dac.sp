@@ -14,7 +14,7 @@ trim_dac: span and step of the trim dac referred to the amplifier input
 .include ../cells/ldo_latch.sp
 * every node gets 1 gohm to ground, so nodes that float while the regulator is off still converge
 .option rshunt=1e9
-.param vdd=1.8 dvdd=1.2 code=32 iload=1m
+.param vdd=1.8 dvdd=1.2 code=32 half=0 iload=1m
 
 * supplies and reference
 vin vin 0 {vdd}
@@ -33,6 +33,7 @@ vt3 t3_s 0 {dvdd*(floor(code/8)-2*floor(code/16))}
 vt2 t2_s 0 {dvdd*(floor(code/4)-2*floor(code/8))}
 vt1 t1_s 0 {dvdd*(floor(code/2)-2*floor(code/4))}
 vt0 t0_s 0 {dvdd*(code-2*floor(code/2))}
+vhalf half_s 0 {dvdd*half}
 ren en_s en 1k
 rrun run_s run 1k
 rready ready_s ready 1k
@@ -43,30 +44,79 @@ rt3 t3_s t3 1k
 rt2 t2_s t2 1k
 rt1 t1_s t1 1k
 rt0 t0_s t0 1k
+rhalf half_s half 1k
 
-xldo vin 0 dvdd vout vref en run low low low low low ready t5 t4 t3 t2 t1 t0 dec bok ldo_analog
+xldo vin 0 dvdd vout vref en run low low low half low ready t5 t4 t3 t2 t1 t0 dec bok ldo_analog
 iload vout 0 {iload}
 cdec dec 0 5f
 cbok bok 0 5f
 
-.nodeset v(vout)=1.2 v(xldo.fb)=0.4 v(xldo.da)=0.64 v(xldo.db)=0.68 v(xldo.pg)=1.1 v(xldo.xcore.cg)=0.12 v(xldo.xcore.d2)=0.97 v(xldo.xcore.gfv)=0.79
+.nodeset v(vout)=1.2 v(xldo.fb)=0.4
+.include released_nodeset.inc
 
 .control
-optran 0 0 0 100n 100u 20u
-foreach code 0 31 32 63
-  alterparam code=$code
+save all
+set released = ( )
+foreach code 0 1 31 32 63 32
+  alterparam code = $code
+  if $#released = 5
+    alterparam half = 1
+  end
   reset
+  .include released_seed.inc
   op
+  set released = ( $released $curplot )
   let fb_mv = v(xldo.fb)*1000
+
+  * the released state, with fb and VOUT given room for the trim span; an Error line voids the run
+  let gate_offset = abs(v(xldo.xcore.gfv) - v(xldo.xcore.vbn1))
+  let bias_margin = v(xldo.bok_v) - 0.9*v(vin)
+  let parked = v(xldo.xshift.dns)
+  let hold_margin = v(xldo.xpass.go) - 0.9*v(vin)
+  let gate_gap = v(vin) - v(xldo.pg)
+  let output_gap = abs(v(vout) - 1.2)
+  if gate_offset gt 0.05
+    echo "Error: at code $code the second-stage gate is more than 50 mV from its reference"
+  end
+  if bias_margin lt 0
+    echo "Error: at code $code bias_ok is low"
+  end
+  if parked gt 0.1
+    echo "Error: at code $code the level shifters are parked"
+  end
+  if hold_margin lt 0
+    echo "Error: at code $code the hold-off is engaged"
+  end
+  if gate_gap lt 0.1
+    echo "Error: at code $code the pass gate is within 0.1 V of VIN"
+  end
+  if output_gap gt 0.1
+    echo "Error: at code $code the output is more than 0.1 V from 1.2 V"
+  end
 end
-let middle = (op2.fb_mv + op3.fb_mv)/2
-let low_side = abs(op1.fb_mv - middle)
-let high_side = abs(op4.fb_mv - middle)
+
+set point1 = $released[1]
+set point2 = $released[2]
+set point3 = $released[3]
+set point4 = $released[4]
+set point5 = $released[5]
+set point6 = $released[6]
+
+* fb follows the amplifier's input offset, so each step is read at fb
+let middle = ({$point3}.fb_mv + {$point4}.fb_mv)/2
+let low_side = abs({$point1}.fb_mv - middle)
+let high_side = abs({$point5}.fb_mv - middle)
 let range_mv = low_side
 if high_side < low_side
   let range_mv = high_side
 end
-let lsb_mv = abs(op4.fb_mv - op1.fb_mv)/63
-print range_mv lsb_mv low_side high_side
+let lsb_mv = abs({$point5}.fb_mv - {$point1}.fb_mv)/63
+let bit0_step_mv = abs({$point2}.fb_mv - {$point1}.fb_mv)
+let middle_step_mv = abs({$point4}.fb_mv - {$point3}.fb_mv)
+let half_step_mv = abs({$point6}.fb_mv - {$point4}.fb_mv)
+let bit0_step_lsb = bit0_step_mv/lsb_mv
+let middle_step_lsb = middle_step_mv/lsb_mv
+let half_step_lsb = half_step_mv/lsb_mv
+print range_mv lsb_mv low_side high_side bit0_step_mv bit0_step_lsb middle_step_mv middle_step_lsb half_step_mv half_step_lsb
 .endc
 .end

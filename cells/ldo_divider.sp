@@ -1,10 +1,15 @@
 .subckt ldo_divider VOUT FB VSS
 * rf1 = 2 rf2, so fb = vout / 3 = 0.4 V at 1.2 V
-* rppd 0.5 um wide keeps the body capacitance at fb small, so cf1 still gives lead
-* 2 x 115 um at 260 ohm/sq is 120 kohm, 6.7 uA at 1.2 V
-xrf1a VOUT m1 VSS rppd w=0.5u l=115u
-xrf1b m1 FB VSS rppd w=0.5u l=115u
-xrf2 FB VSS VSS rppd w=0.5u l=115u
+* Six equal rppd units, four in rf1 and two in rf2, so the ratio holds by construction and the
+* units can be interleaved. The search never sees the divider, so only area sets its matching.
+* From the kit's mismatch terms the 1.5 x 173 um units give 0.77 mV sigma at the output, a third
+* of the 0.5 um segments, and their bodies put about 70 fF on fb and take 20 fF from cf1.
+xrf1a VOUT m1 VSS rppd w=1.5u l=173u $ 29.9 kohm
+xrf1b m1 m2 VSS rppd w=1.5u l=173u
+xrf1c m2 m3 VSS rppd w=1.5u l=173u
+xrf1d m3 FB VSS rppd w=1.5u l=173u
+xrf2a FB m4 VSS rppd w=1.5u l=173u $ rf2 59.7 kohm, 6.7 uA at 1.2 V
+xrf2b m4 VSS VSS rppd w=1.5u l=173u
 * cf1 across rf1, 0.1 pF at 1.5 fF/um2
 xcf1 VOUT FB cap_cmim w=8.165u l=8.165u
 .ends ldo_divider

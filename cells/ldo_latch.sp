@@ -20,14 +20,14 @@ xclamp_p clamp release VIN VIN sg13_hv_pmos w=1u l=0.4u $ minimum inverter
 xclamp_n clamp release VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter
 
 * nmos input pair
-xinput_a drain_a DA VSS VSS sg13_hv_nmos w=2u l=1u $ 2 um2 against mismatch, small overlap against kickback
-xinput_b drain_b DB VSS VSS sg13_hv_nmos w=2u l=1u $ matches input_a
+xinput_a drain_a DA VSS VSS sg13_hv_nmos w=6u l=3u $ 18 um2, since the search gain from the amplifier input to o1 is only about 12; w/l as before, so the drive is kept
+xinput_b drain_b DB VSS VSS sg13_hv_nmos w=6u l=3u $ matches input_a
 xcascode_a mid_a STROBE_V drain_a VSS sg13_hv_nmos w=1u l=8u $ weak on purpose: drain_a sits low, so mid_a can fall far before it drags the input drain; long for matching
 xcascode_b mid_b STROBE_V drain_b VSS sg13_hv_nmos w=1u l=8u $ matches cascode_a
 
 * pmos input pair, folded across
-xpinput_a pdrain_a DA VIN VIN sg13_hv_pmos w=2u l=2u $ about a quarter of the nmos pair's drive, enough to decide alone where the nmos pair is cut off; 4 um2 for matching
-xpinput_b pdrain_b DB VIN VIN sg13_hv_pmos w=2u l=2u $ matches pinput_a
+xpinput_a pdrain_a DA VIN VIN sg13_hv_pmos w=6u l=6u $ about a quarter of the nmos pair's drive, enough to decide alone where the nmos pair is cut off; 36 um2, a threshold step here moves the decision by three quarters of one on the nmos pair
+xpinput_b pdrain_b DB VIN VIN sg13_hv_pmos w=6u l=6u $ matches pinput_a
 xpcascode_a fold_b strobe_b pdrain_a VIN sg13_hv_pmos w=1u l=4u $ weak, keeps pdrain_a high while fold_b rises
 xpcascode_b fold_a strobe_b pdrain_b VIN sg13_hv_pmos w=1u l=4u $ matches pcascode_a
 xfold_clamp_a fold_a clamp VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the fold node through the pre-window current
