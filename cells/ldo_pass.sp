@@ -4,11 +4,11 @@
 xmp VOUT PG VIN VIN sg13_hv_pmos w=2500u l=0.4u ng=250 $ 10 mA at 0.29 V drop with pg at 0.2 V, ss and 85 C
 
 * feedforward sink
-* The sink gate is cut from o1 while the pass is held off, so its 5 pF does not divide the
-* search's integration gain. It is parked at VIN meanwhile, where the preset leaves o1, so the
-* release starts from the same charge as with the gate tied to o1.
+* The sink gate is cut from o1 while the pass is held off, so that the gate, most of o1's
+* capacitance in the search state, does not divide the search's integration gain. It is parked
+* at VIN meanwhile, where the preset leaves o1, so the release starts from the same charge.
 xmf1 VOUT gf VSS VSS sg13_hv_nmos w=320u l=5u ng=16 $ 8x the second-stage input device, about 32 uA keeps the output pole above the crossover at 0.1 mA and 100 pF
-xmfs gf go O1 VSS sg13_hv_nmos w=40u l=0.45u ng=4 $ on in regulation, under 2 kohm at ss_cold so the pole with the sink gate stays far above the crossover
+xmfs gf go O1 VSS sg13_hv_nmos w=40u l=0.45u ng=4 $ on in regulation; four times wider moved the phase margin at 10 mA and 100 pF by 0.1 degree
 xmfp gf go VIN VIN sg13_hv_pmos w=2u l=0.45u $ parks the sink gate at VIN before run
 
 * hold-off: pg at VIN unless en, run and bias_ok are all high
