@@ -97,3 +97,58 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - serious
      - bias_ok low resets the sequencer and READY asynchronously, so run drops and the pass gate returns to VIN without the clock. The clock is required while EN is high and READY low.
      - rows off_after_vin_drop, ready_low_after_vin_drop and restart_after_vin_drop (power_up). READY and run drop and the output restarts with the clock, but VOUT still reaches 382 mV at ss_cold while VIN returns (off_after_vin_drop, open).
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed from one clean-clone run of the sign-off, the run folders' waveforms and logs, the netlists and short operating-point runs. Each finding below was mended at its cause or is listed in signoff/pending with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The AC, DC and noise decks took their operating point from a 100 us transient that ngspice repeated before every analysis (455 s a loop run), and about one run in eight was void. Without it every stepping method failed and the short fallback returned an unsettled state.
+     - serious
+     - The level shifters were not the cause. The pass hold-off releases last during gmin stepping, behind the 0.25 uA bias_ok branch, so the whole loop has to let go in one step. Each deck now solves once with the hold-off device shrunk, copies every inner net into a nodeset, reloads the circuit and solves the unchanged circuit from there (benches/released_state.py writes the includes). The 1 Gohm node shunt, which held the AC-boost gate 14 mV low, is now 1 Tohm. Each deck then checks the released state (gfv within 10 mV of vbn1, bias_ok high, shifters not parked, hold-off released, fb at the reference, VOUT near 1.2 V) and prints an error line, which voids the run, otherwise.
+     - every run of dc, loop, noise, psrr, load_step, small_step and trim_dac, with no transient-fallback note; a loop run takes 30 to 61 s at tt.
+   * - R2
+     - The trim hardly trimmed: on the same seeds 9 of 23 samples ended worse than untrimmed.
+     - serious
+     - Sample k of the dc deck and sample k of the enable deck do not draw the same mismatch, because the enable deck instantiates the logic's standard cells first, so that comparison set different samples side by side. The causes read from the cells were mended: the divider is six equal 1.5 x 173 um units (0.77 mV sigma at the output from the kit's terms, was 2.4), the feedforward sink's gate is switched off o1 while the pass is held off (search gain about 12, was 3.4), the latch inputs are 6/3 and 6/6 um (1.9 mV sigma at tt), and every DAC weight is built from one finger (half step 0.46 LSB at tt).
+     - record null_sweep (make null-sweep): at tt every sample ends within one code of its null, output error after trim -1.59 to 1.55 mV; records trim_finds_null and output_error_3sigma; locked row output_error; row trim_range and trim_lsb; record latch_offset (pending). The sweep at ss_cold and ff_hot is pending.
+   * - R3
+     - After release at ss_cold with 100 pF VOUT peaked at 1.333 V. VOUT rose to 159 mV while EN was low during the supply ramp, and to 382 mV while VIN returned after a drop.
+     - serious
+     - The release sink is 12 uA, so the Miller-limited slew of VOUT exceeds the reference ramp's and o1 no longer saturates. A DVDD-driven pull-down (ldo_discharge) holds VOUT low while run is low. The two off cases are not mended: below about 0.8 V of VIN no VIN-domain gate holds the pass gate, and after a drop the Miller capacitor leaves pg below ground.
+     - row release_overshoot (4.8 to 16.5 mV); rows off_during_supply_ramp and off_after_vin_drop (missed, pending).
+   * - R4
+     - Undershoot of 171 mV at ss_cold 85 C.
+     - serious
+     - The enhancer's common-gate current is mirrored eight times, less an offset, onto the pass gate, beside its linear 1:1 path, which the loop's margin needs.
+     - row undershoot (60 to 87 mV); a recorded copy of the ss_cold 85 C run with the enhancer off gave 308 mV (Design failures, Undershoot at ss).
+   * - R5
+     - Ca and Cm2 were each one MIM device over the largest the kit allows.
+     - serious
+     - Each is two equal 54.8 um instances. Ca's bottom plates are on VOUT, where their parasitic is lost in the load.
+     - DRC of the drawn core (ldo_core configuration).
+   * - R6
+     - The NMOS mirror had 0.100 V of drain voltage against 0.134 V of saturation voltage at ss and -20 C.
+     - moderate
+     - A weaker cascode-gate diode gives the mirror 0.24 to 0.29 V against 0.14 to 0.17 V, and the cascodes 0.30 to 0.51 V. The cascodes are drawn as a matched pair.
+     - rows phase_margin and output_error at every corner; LVS of the drawn core.
+   * - R7
+     - The whole run took 2344 s.
+     - moderate
+     - Follows from R1. The null-code sweep (about 10 minutes a sample) and the latch offset run (about 4 minutes a sample) are records outside the sign-off run.
+     - the time of the whole run, printed by .ci/run and recorded in the README.
+   * - R8
+     - Statements that disagreed with the netlists or with simulation.
+     - minor
+     - Made true: the ramp resistor is 250 kohm; INP passes two switches in regulation and INN one; Cs is 6 pF; the enable deck ends at 50 us; the feedforward sink carries 32 to 42 uA; xmf1's gate, not xc1, set the search gain, and it is now switched off o1 during the search; xm14 and xmfv carry 1.9 and 0.6 uA at ss and -20 C; the AC-boost string is 2.4 Mohm. The divider's comment now gives its own figures. The loop equations and their comparison with the loop bench are in Regulator loop.
+     - reading; Regulator loop, the table of equations against the loop bench.

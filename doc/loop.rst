@@ -129,7 +129,7 @@ Model
 
 doc/loop_model.py solves the nodal equations above with every device carried in full. Each MOS device contributes its gm, gmb and gds and its complete charge matrix (the intrinsic capacitances with their transcapacitances, the overlap capacitances and the junctions), and the script also includes the tail node, the mirror nodes drain B and xb, the switches and the latch input devices on o1, and the divider as six rppd units with their body capacitance. Only the enhancer's mirrors are taken as ideal current copies, and the steering switches on drain A contribute only their capacitance. The loop is then broken at fb and at VOUT with the same double injection and the same phase-margin rule as measure/loop_margin.py. The poles and zeros that the script prints are those of the voltage transfer with the loop side driven by an ideal source and a copy of its load placed on the return node. Their margins agree with the double injection to within 0.5 degrees in every case.
 
-The operating point is made of two DC solutions, both written and run by the script (`python3 doc/loop_model.py --out build/work/loop/model`). The first is the bias block alone, with the diodes that its three sinks feed in the regulator and a nodeset that selects its working state. It gives 1.0078, 1.0024 and 0.9986 uA on IBC, IBP and IBS. The second is the loop testbench's circuit with the fourteen level shifters replaced by ideal VIN-level sources (through 1 kohm) in the released state at mid-scale trim, and the bias block replaced by ideal sinks of those three currents. Both are found by gmin stepping. With the bias block in place the whole deck does not converge by DC. In a hand run at tt and 27 C, gmin and source stepping failed and ngspice's transient fallback left gfv 116 mV above vbn1 and the enhancer's 6 pF node unsettled. The script therefore rejects a log in which ngspice fell back on a transient, and an operating point with VOUT more than 10 mV from 1.2 V or gfv more than 30 mV from vbn1. The run used here has VOUT at 1.1997 V and gfv 14 mV below vbn1 at every load. The loop testbench itself takes its operating point from a 100 us power-up transient with the shifters and the bias block in place.
+The operating point is made of two DC solutions, both written and run by the script (`python3 doc/loop_model.py --out build/work/loop/model`). The first is the bias block alone, with the diodes that its three sinks feed in the regulator and a nodeset that selects its working state. It gives 1.0078, 1.0024 and 0.9986 uA on IBC, IBP and IBS. The second is the loop testbench's circuit with the fourteen level shifters replaced by ideal VIN-level sources (through 1 kohm) in the released state at mid-scale trim, and the bias block replaced by ideal sinks of those three currents. Both are found by gmin stepping. With the bias block in place the whole deck does not converge by DC. In a hand run at tt and 27 C, gmin and source stepping failed and ngspice's transient fallback left gfv 116 mV above vbn1 and the enhancer's 6 pF node unsettled. The script therefore rejects a log in which ngspice fell back on a transient, and an operating point with VOUT more than 10 mV from 1.2 V or gfv more than 30 mV from vbn1. The run used here has VOUT at 1.1997 V and gfv 14 mV below vbn1 at every load. The testbench runs in the table below took their operating point from a 100 us power-up transient with the shifters and the bias block in place. The loop testbench now takes it from the DC solution of the whole circuit (Design review, R1), and the sign-off run's margins are in the README's results table.
 
 Model against testbench
 -----------------------
