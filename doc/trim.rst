@@ -1,0 +1,95 @@
+Offset trim
+===========
+
+At every enable the pass device is held off, both amplifier inputs sit on the reference through their input switches, and the successive-approximation search in the trim logic sets the six-bit steering DAC from the decisions of the StrongARM latch on drains A and B. Each bit equalises the drains for half a cycle, sets the trial bit, lets o1 integrate for one cycle and strobes the latch. The half-step cell then adds half an LSB towards the higher code. What the search cannot see is the divider, the latch's own offset referred back through the search gain, and whatever moves between the search state and regulation.
+
+Search gain
+-----------
+
+The search gain is the move of o1 in one integration cycle for 1 mV at the amplifier input, set by the net current into o1 and o1's capacitance in the search state. The feedforward sink's gate is switched off o1 while the pass device is held off and parked at VIN, so o1 carries 2.6 pF (xc1, Cm, the second-stage input, the latch inputs and wiring) where it carried 9.1 pF. With 30.9 nA per mV into o1 the gain is about 12 (3.4 before). xc1 and Cm keep it well below the figure of 70 that the plan assumed. These figures are from a hand deck of the search state at tt.
+
+Output-error budget
+-------------------
+
+Each term is a 3-sigma bound at the output, at tt, VIN 1.8 V and 1 mA, from the runs named in the notes below the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 38
+
+   * - Term
+     - Budget (mV)
+     - Measured (mV)
+     - Source
+   * - Trim residue
+     - 1.2
+     - 0.98
+     - half of the 1.88 to 2.01 mV code step at the output; the DC error at the null code was 0.23 to 0.96 mV
+   * - Latch decision
+     - 0.6
+     - 1.44
+     - 1.9 mV sigma of latch offset over the search gain of 12, times 3 to the output
+   * - Search state against regulation, loop gain and load
+     - 2.7
+     - 1.0
+     - a systematic -0.44 code (-0.85 mV) with a 3-sigma spread of 0.19 mV; transient against DC at the found code 0.03 to 0.06 mV
+   * - Divider
+     - 2.5
+     - 2.3
+     - 0.77 mV sigma from an 80-seed run of the divider alone with the kit's mismatch terms
+   * - Sum
+     - 7.0
+     - 5.7
+     -
+
+The systematic -0.44 code between search and regulation, and a +1.15 mV mean of the divider's share on the eight full-circuit samples (+0.04 mV from the divider alone), are not yet explained.
+
+Null-code sweep
+---------------
+
+`make null-sweep` runs records/ldo_records.toml. For each fixed-seed sample it runs the enable sequence with the logic in d_cosim and reports the final code and the output after release, then sets every code in the released state by DC and reports the output error, the null code and the code found. Mismatch is drawn per device in the order of the flattened netlist, so sample k of a deck with the logic's standard cells ahead of the analog part and sample k of a deck without them draw different mismatch. The sweep's DC deck therefore instantiates a copy of the logic's cells with their XSPICE devices removed, and all three decks print the draw of three devices, which must agree. The same holds for the sign-off benches: sample k of the dc bench (untrimmed_error) and sample k of the enable bench (output_error) are different samples.
+
+The null_sweep bench of records/ldo_records.toml was run through `signoff sim` at tt on the extracted core, seeds 1 to 8. Seeds 1 and 2 stopped in the DC sweep with an ngspice error and were rerun by hand with the same environment and decks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - Found code less null code
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+   * - Output error after trim (mV)
+     - -1.59
+     - 1.16
+     - 1.41
+     - 0.26
+     - 0.76
+     - 0.65
+     - 1.55
+     - 1.03
+
+The mean is 0.65 mV and the sigma 1.0 mV, so the 3-sigma band is -2.3 to +3.7 mV. ss_cold and ff_hot have not been run.
+
+Trim DAC
+--------
+
+The trim_dac bench sets codes 0, 1, 31, 32 and 63 and the half-step state in the released state and refers each output step to the amplifier input. At tt and 27 C it gave a span of 19.94 mV and an average LSB of 0.633 mV, a bit-0 step of 0.612 mV (0.97 LSB), a 31-to-32 step of 0.746 mV (1.18 LSB) and a half step of 0.291 mV (0.46 LSB). The mid-scale step is 0.18 LSB large although every weight is built from one finger.
+
+Latch offset
+------------
+
+`make latch-offset` drives the latch alone with drains A and B through their search-state impedances and ramps the difference slowly in both directions. With 6/3 um NMOS and 6/6 um PMOS inputs it gave -0.50, 2.61, -1.10, -0.36, -3.00, 0.83 and 1.87 mV on seeds 2 to 8 at tt (1.9 mV sigma, hysteresis under 0.25 mV). Seed 1 stops with 'timestep too small' at the strobe node. The budget asks for about 0.8 mV at the measured search gain, so this term is listed as open.
