@@ -31,7 +31,7 @@ Simulation
 ----------
 
 Operating points that did not converge
-   With the bias block's bias_ok driving the hold-off gate, and with fourteen cross-coupled shifters, gmin and source stepping failed, and a plain Newton start found the bias block's zero-current state. The benches now take their operating point from a 100 us power-up transient (ngspice's optran with a 20 us supply ramp) and seed the loop nodes with .nodeset. A 30 us transient left the slew-rate enhancer's 6 pF node and the AC-boost gate unsettled (the enhancer was found off). Open: about one run in eight still stops with 'timestep too small' during that transient, listed in signoff/pending. The enable and power-up decks start from a supply ramp with uic and need no operating point.
+   With the bias block's bias_ok driving the hold-off gate, dynamic gmin, true gmin and source stepping all failed, and the benches took their operating point from a 100 us power-up transient that ngspice repeated before every analysis. About one run in eight stopped with 'timestep too small', and a loop run took 455 s. With ideal VIN-level logic in place of the level shifters the operating point still failed, so the shifters were not the cause. During gmin stepping the 0.25 uA bias_ok branch stays at ground until the last steps, so the hold-off must release the whole loop in one step. Fix: each deck solves once with the hold-off device shrunk, copies every inner net into a nodeset and solves the unchanged circuit from there, then checks the released state. The 1 Gohm node shunt held the AC-boost gate 14 mV below its reference through the 2.4 Mohm string and is now 1 Tohm. The enable and power-up decks start from a supply ramp and need no operating point.
 
 Ramp resistor in rhigh gave nan
    With 0.4 V across the 500 kohm rhigh ramp resistor, the operating point ended with nan on every node. Fix: 250 kohm of rppd with 4 pF.
@@ -62,6 +62,15 @@ Load current source at power-up
 
 Blocks
 ------
+
+Search gain divided by the sink gate
+   The feedforward sink's gate hung on o1 during the search, so o1 carried 9.1 pF and one integration gave a gain of about 3.4 from the amplifier input, and the latch's offset (about 4 mV sigma with 2/1 um inputs) read as most of the output error. Fix: the gate is switched off o1 while the pass device is held off and parked at VIN, where the preset leaves o1 (gain about 12), and the latch inputs are 6/3 and 6/6 um (1.9 mV sigma at tt, still over its budget and listed).
+
+Divider mismatch outside the trim
+   The search never sees the divider, and its 0.5 x 115 um segments gave 2.4 mV sigma at the output from the kit's mismatch terms. Fix: six equal 1.5 x 173 um units, four in RF1 and two in RF2 (0.77 mV sigma), which put about 70 fF on fb and cost about 0.2 degrees of margin.
+
+Samples that did not correspond
+   Untrimmed (dc) and trimmed (enable) errors were compared sample by sample, but the kit draws mismatch per device in the order of the flattened netlist, and the enable deck instantiates the logic's standard cells ahead of the analog part. Sample k of the two decks is a different draw. Fix: the null-code sweep's DC deck instantiates a copy of the logic's cells, and its decks print and compare the draw of three devices.
 
 Mirror at the edge of saturation
    The cascode gate diode (0.6/4 um at 0.5 uA) left the NMOS mirror 0.100 V of drain voltage against a saturation voltage of 0.134 V at ss and -20 C. Fix: a weaker diode (0.3/6 um), which gives the mirror 0.24 to 0.29 V against 0.14 to 0.17 V over the corners and both temperatures, and its cascodes 0.30 to 0.51 V, in a core-only operating point.
