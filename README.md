@@ -4,7 +4,7 @@ runnel-quiet is a capacitor-free low-dropout regulator for IHP SG13G2. It takes 
 
 The loop is a three-stage amplifier with AC-boosting and active-feedback frequency compensation, after Zhou, Wang and Lai, "A capacitor-free CMOS LDO regulator with AC-boosting and active-feedback frequency compensation" (Sections 3.1 and 3.2). The error amplifier drives the second stage directly and, through Cm, an AC-boost device in parallel with it; the second stage drives the pass gate; Ca feeds VOUT back into the common-gate node of the amplifier's mirror. A feedforward sink from o1 to VOUT sets the minimum pass current, a Miller capacitor spans the pass device, and a capacitively coupled slew-rate enhancer pulls the pass gate down when VOUT drops.
 
-This is a first cut on transistors, simulated from its schematics. Nothing is drawn yet.
+The core (error amplifier with its trim DAC, second stage, Ca and Cm) is drawn by a klayout.db script and every row of the regulator simulates its extraction; the other blocks are simulated from their schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -32,11 +32,12 @@ This is a first cut on transistors, simulated from its schematics. Nothing is dr
 |---|---|
 | ldo_bias | constant-gm beta multiplier with start-up and enable, three 1 uA sinks, bias_ok |
 | ldo_core | PMOS-input error amplifier with cascoded mirror, common-gate node for Ca, 6-bit steering trim DAC with half-step cell, equalising and preset switches, second stage with AC boost, Ca, Cm and the o1 capacitor |
-| ldo_pass | 2.5 mm sg13_hv PMOS pass device, feedforward sink, Miller capacitor, slew-rate enhancer, release sink, hold-off |
-| ldo_divider | RF1 = 120 kohm, RF2 = 60 kohm in rppd, CF1 = 0.1 pF |
+| ldo_pass | 2.5 mm sg13_hv PMOS pass device, feedforward sink switched off o1 during the search, Miller capacitor, slew-rate enhancer with a linear and a class-B path, release sink, hold-off |
+| ldo_divider | six equal rppd units, RF1 = 120 kohm and RF2 = 60 kohm, CF1 = 0.1 pF |
 | ldo_switch | matched input switches, soft-start ramp and its bypass |
 | ldo_latch | StrongARM latch on drains A and B, with an SR output stage |
 | ldo_shift | 14 DVDD-to-VIN shifters that fall to the safe state without DVDD, 2 VIN-to-DVDD shifters |
+| ldo_discharge | pull-down on VOUT driven from DVDD while run is low |
 | rtl/trim_ctrl.sv | sequencer and successive-approximation search, run in ngspice through d_cosim and Icarus |
 
 ## Ports
@@ -55,38 +56,38 @@ This is a first cut on transistors, simulated from its schematics. Nothing is dr
 
 ## Results
 
-All figures come from the schematics (no layout is extracted yet), from the sign-off run named `signoff run signoff/ldo.toml` on the commit that carries this table. The limits are the specification's; the project's own rows come from its design review. Rows not met, and parts not built, are listed in signoff/pending with their figures.
+Every figure below is from the whole `signoff run signoff/ldo.toml` of 2026-12-24 on the commit that carries this table (2204 s on 8 cores, with make crossings running beside it), with the core extracted from its drawing and every other block from its schematic. The limits are the specification's; the project's own rows come from its design reviews. Rows not met, and parts not built, are listed in signoff/pending. The drawn core's own configuration, `signoff run signoff/ldo_core.toml`, ended SIGNOFF PASS (zero DRC errors, LVS matched, core_trim range 16.4 mV least at ss_cold -20 C, planted layout fault caught).
 
-Figures from two kinds of run: "whole run" is `signoff run signoff/ldo.toml` on 2026-12-24 (the first whole run, before the enable and power-up decks moved to a supply ramp), "enable run" and "power-up run" are `signoff sim signoff/ldo.toml enable` and `signoff sim signoff/ldo.toml power_up` on the same day, after that change. Every figure is from the schematics.
+| row | limit | figure | where |
+|---|---|---|---|
+| quiescent, 0.1 mA, clock stopped | at most 100 uA | 93.3 uA | tt |
+| phase_margin, both break points, 0.1 to 10 mA, 0 and 100 pF | at least 45 deg | 57.1 deg worst (57.1 to 61.2) | tt -20 C |
+| dropout, VIN 1.5 V, 10 mA | at most 12 mV | 1.10 mV | ff_hot 85 C |
+| output_error, after the search, 8 fixed-seed samples at each corner | at most 8 mV | 2.86 mV worst (0.21 to 2.86) | ss_cold sample 8 |
+| untrimmed_error (printed), code 32, same seeds | at most 8 mV | 6.22 mV worst | ff_hot sample 1 |
+| noise, 10 Hz to 100 kHz, 1 mA | at most 80 uVrms | 63.3 uVrms (45.0 to 63.3) | ss_cold 85 C |
+| noise_stretch | at most 50 uVrms | 63.3 uVrms, missed (7 of 9) | ss_cold 85 C |
+| psrr, 10 kHz, 10 mA, codes 0, 32, 63 | at least 40 dB | 51.4 dB | ss_cold -20 C |
+| undershoot, 0.1 to 10 mA in 1 us, 100 pF | at most 150 mV | 87.0 mV (59.5 to 87.0) | ss_cold 85 C |
+| enable_time (stretch) | at most 30 us | 28.6 us | ss_cold |
+| trim_range, smaller side of the span | at least 15 mV | 17.1 mV | ss_cold -20 C |
+| divider_current | at least 4 uA | 6.14 uA | ss_cold |
+| function_typical | at most 8 mV | 1.21 mV | tt |
+| regulation, 0.1 to 10 mA at 1.5 and 2.0 V | at most 12 mV | 1.10 mV | ff_hot 2.0 V |
+| bias_startup | at least 0.5 uA | 0.758 uA | ss_cold |
+| bias_start_time | at most 10 us | 0.71 us | ss_cold |
+| release_overshoot (project row), 0.1 mA, 0 and 100 pF | at most 60 mV | 21.5 mV | ff_hot 100 pF |
+| off_during_supply_ramp (project row), EN low over a 0.5 us supply ramp | at most 100 mV | 314 mV, missed | ff_hot, 0.1 mA, no load capacitance |
+| trim_lsb (project row), 85 C | at most 0.8 mV | 0.749 mV | ff_hot |
+| small_step_settles (project row) | at most 1 mV | 0.019 mV | ss_cold |
+| off_without_dvdd (project row) | at most 100 mV | 39 mV | ff_hot |
+| hold_off_without_dvdd (project row) | at most 100 mV | 1.87 mV | ss_cold |
+| off_after_vin_drop (project row) | at most 100 mV | 29.2 mV | ss_cold |
+| ready_low_after_vin_drop (project row) | at most 0.1 V | 0.00004 V | ff_hot |
+| restart_after_vin_drop (project row) | at most 8 mV | 1.67 mV | ss_cold |
+| off_time (project row) | at most 1 us | 0.196 us | ss_cold |
 
-| row | limit | figure | where | run |
-|---|---|---|---|---|
-| function_typical, \|VOUT - 1.2 V\| after the search, no mismatch | at most 8 mV | 1.68 mV | tt | enable run |
-| output_error, after the search, 8 fixed-seed samples at each corner | at most 8 mV | 4.86 mV worst (0.11 to 4.86) | ss_cold sample 7 | enable run |
-| quiescent, 0.1 mA, clock stopped | at most 100 uA | 81.4 uA | tt | enable run |
-| enable_time (stretch) | at most 30 us | 28.5 us worst | ss_cold | enable run |
-| release_overshoot (project row), 0.1 mA, 0 and 100 pF | at most 60 mV | 134 mV, missed | ss_cold, 100 pF | enable run |
-| dropout, VIN 1.5 V, 10 mA | at most 12 mV | 0.56 mV worst | ff_hot 85 C | whole run |
-| regulation, 0.1 to 10 mA at 1.5 and 2.0 V | at most 12 mV | 0.78 mV worst of 5 measured | ff_hot 1.5 V | whole run |
-| phase_margin, both break points, 0.1 to 10 mA, 0 and 100 pF | at least 45 deg | 55.7 deg worst of 6 measured | ss_cold -20 C | whole run |
-| noise, 10 Hz to 100 kHz, 1 mA | at most 80 uVrms | 60.6 uVrms worst of 8 measured | ss_cold 85 C | whole run |
-| noise_stretch | at most 50 uVrms | 60.6 uVrms, missed | ss_cold 85 C | whole run |
-| psrr, 10 kHz, 10 mA, codes 0, 32, 63 | at least 40 dB | 53.2 dB worst of 8 measured | ss_cold | whole run |
-| undershoot, 0.1 to 10 mA in 1 us, 100 pF | at most 150 mV | 171 mV, missed | ss_cold 85 C | whole run |
-| trim_range, smaller side of the span | at least 15 mV | 15.6 mV least of 7 measured | ss_cold -20 C | whole run |
-| trim_lsb (project row), 85 C | at most 0.8 mV | 0.74 mV of 2 measured | tt | whole run |
-| divider_current | at least 4 uA | 6.25 uA | ss_cold | whole run |
-| bias_startup | at least 0.5 uA | 0.76 uA | ss_cold | whole run |
-| bias_start_time | at most 10 us | 0.71 us | ss_cold | whole run |
-| small_step_settles (project row), 0.5 mA step at 10 mA, 0 pF | at most 1 mV | 0.009 mV of 2 measured | ss_cold | whole run |
-| off_without_dvdd (project row), VIN to 2 V in 10 and 100 us, DVDD absent | at most 100 mV | 38.7 mV | ff_hot | power-up run |
-| hold_off_without_dvdd (project row), VIN less pg, DVDD absent | at most 100 mV | 1.8 mV | ss_cold | power-up run |
-| off_after_vin_drop (project row), VIN to 0 and back, EN high, clock stopped | at most 100 mV | 382 mV, missed | ss_cold | power-up run |
-| ready_low_after_vin_drop (project row) | at most 0.1 V | 0.00004 V | ff_hot | power-up run |
-| restart_after_vin_drop (project row), clock back after the drop | at most 8 mV | 0.54 mV | ss_cold | power-up run |
-| off_time (project row), EN falling with the clock stopped | at most 1 us | 0.09 us | ss_cold | power-up run |
-
-Some runs of the AC and DC benches stop while ngspice looks for their operating point; signoff/pending lists which, with the figures of the runs that finished. The model, the logic's command benches and flow, and the layout are not measured yet.
+The model, the logic's command benches and flow, and the datasheet are not built yet (signoff/pending). The search was checked against the DC null code at tt only (Offset trim), and the loop at the crossings of the ranges misses its margin at ss with fast passives and -20 C (Crossings of the ranges).
 
 ## Use
 
@@ -94,20 +95,24 @@ Two commands on a fresh machine, from the repository root. The main job, the who
 
     make all && signoff sim signoff/ldo.toml enable --corner tt
 
-The tests (the logic's self-checking bench in Icarus and the tests of the measurement scripts):
+The tests (the logic's self-checking bench in Icarus, the layout rule script on the drawn core and the tests of the measurement and rule scripts):
 
     make test
 
-CI runs `.ci/run`, which installs what it uses, builds with make, runs `make test`, then `signoff run signoff/ldo.toml`, and prints signoff/pending. The project needs the sign-off command `signoff`; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The first whole `signoff run` took 28 minutes on 8 cores (1481 s for the rows, 196 s for the planted fault); .ci/run prints the time of each run on its last line.
+CI runs `.ci/run`, which installs what it uses, builds with make (the trim logic and the core's GDS), runs `make test`, then `signoff run signoff/ldo_core.toml` and `signoff run signoff/ldo.toml`, and prints signoff/pending. The project needs the sign-off command `signoff`; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. .ci/run prints the time of the whole run on its last line.
+
+Records too long for the sign-off run are make targets: `make null-sweep` (trim search against the DC null code on the fixed-seed samples), `make latch-offset` and `make crossings` (the shortest benches at the crossings of the ranges). Their results are in the Offset trim and Crossings of the ranges sections under doc/.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | cells/ | one block a file; cells/ldo.sp is the top level (ldo, and ldo_analog without the logic) and cells/ldo_logic.sp the logic wrapper |
+| layout/ | ldo_core.py (the drawn core), rule_check.py (LU.b and the wide-line spacing rules, measured on the GDS) and plot.py (doc/layout.png) |
 | rtl/ | trim_ctrl.sv |
-| benches/ | ngspice decks, one for each bench of signoff/ldo.toml |
-| measure/ | numpy scripts that read what a deck wrote: loop_margin.py (Tian's double injection, worst margin over every unity crossing) and settle_time.py |
-| tests/ | pytest tests of the measurement scripts, the logic bench, test inputs in tests/cases/ and the planted fault in tests/faults/ |
-| signoff/ | the configuration, the locked rows and the pending list |
-| doc/ | the design review table and the design failures |
+| benches/ | ngspice decks, one for each bench; released_state.py writes the operating-point seed and check includes |
+| measure/ | numpy scripts that read what a deck wrote: loop_margin.py, settle_time.py, latch_offset.py, and null_sweep.py (a command bench) |
+| tests/ | pytest tests of the scripts, the logic bench, test inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the two configurations (ldo, ldo_core), the locked rows and the pending list |
+| records/, crossings/ | configurations of the records and of the crossings, run by make outside CI |
+| doc/ | design review, design failures, regulator loop (with loop_model.py), offset trim, crossings, the layout picture |
