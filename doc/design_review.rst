@@ -125,13 +125,13 @@ The first landing was reviewed from one clean-clone run of the sign-off, the run
    * - R3
      - After release at ss_cold with 100 pF VOUT peaked at 1.333 V. VOUT rose to 159 mV while EN was low during the supply ramp, and to 382 mV while VIN returned after a drop.
      - serious
-     - The release sink is 12 uA, so the Miller-limited slew of VOUT exceeds the reference ramp's and o1 no longer saturates. A DVDD-driven pull-down (ldo_discharge) holds VOUT low while run is low. The two off cases are not mended: below about 0.8 V of VIN no VIN-domain gate holds the pass gate, and after a drop the Miller capacitor leaves pg below ground.
-     - row release_overshoot (4.8 to 16.5 mV); rows off_during_supply_ramp and off_after_vin_drop (missed, pending).
+     - The release sink is 12 uA, so the Miller-limited slew of VOUT exceeds the reference ramp's and o1 no longer saturates. A DVDD-driven pull-down (ldo_discharge) holds VOUT low while run is low, which mends the return after a drop. The supply-ramp case is not mended: below about 0.8 V of VIN no VIN-domain gate holds the pass gate while the pass device already conducts.
+     - row release_overshoot (21.5 mV worst); row off_after_vin_drop (29.2 mV worst); row off_during_supply_ramp (314 mV worst, missed, pending).
    * - R4
      - Undershoot of 171 mV at ss_cold 85 C.
      - serious
      - The enhancer's common-gate current is mirrored eight times, less an offset, onto the pass gate, beside its linear 1:1 path, which the loop's margin needs.
-     - row undershoot (60 to 87 mV); a recorded copy of the ss_cold 85 C run with the enhancer off gave 308 mV (Design failures, Undershoot at ss).
+     - row undershoot (59.5 to 87.0 mV); a recorded copy of the ss_cold 85 C run with the enhancer off gave 308 mV (Design failures, Undershoot at ss).
    * - R5
      - Ca and Cm2 were each one MIM device over the largest the kit allows.
      - serious
