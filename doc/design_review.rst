@@ -146,7 +146,7 @@ The first landing was reviewed from one clean-clone run of the sign-off, the run
      - The whole run took 2344 s.
      - moderate
      - Follows from R1. The null-code sweep (about 10 minutes a sample) and the latch offset run (about 4 minutes a sample) are records outside the sign-off run.
-     - the time of the whole run, printed by .ci/run and recorded in the README.
+     - the time of the whole run, printed by .ci/run: 2108 s on a clean clone, still over the 30-minute aim, mostly in the enable bench's 34 transient runs.
    * - R8
      - Statements that disagreed with the netlists or with simulation.
      - minor

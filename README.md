@@ -99,7 +99,7 @@ The tests (the logic's self-checking bench in Icarus, the layout rule script on 
 
     make test
 
-CI runs `.ci/run`, which installs what it uses, builds with make (the trim logic and the core's GDS), runs `make test`, then `signoff run signoff/ldo_core.toml` and `signoff run signoff/ldo.toml`, and prints signoff/pending. The project needs the sign-off command `signoff`; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. .ci/run prints the time of the whole run on its last line.
+CI runs `.ci/run`, which installs what it uses, builds with make (the trim logic and the core's GDS), runs `make test`, then `signoff run signoff/ldo_core.toml` and `signoff run signoff/ldo.toml`, and prints signoff/pending. The project needs the sign-off command `signoff`; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. .ci/run prints the time of the whole run on its last line: 2108 s on a clean clone with 8 cores on 2026-12-24 (ldo_core SIGNOFF PASS, ldo SIGNOFF OPEN), over the 30-minute aim. The enable bench, 34 transient runs of about 2.5 minutes with the logic in d_cosim, takes the largest share.
 
 Records too long for the sign-off run are make targets: `make null-sweep` (trim search against the DC null code on the fixed-seed samples), `make latch-offset` and `make crossings` (the shortest benches at the crossings of the ranges). Their results are in the Offset trim and Crossings of the ranges sections under doc/.
 
