@@ -23,27 +23,7 @@ vdvdd dvdd 0 {dvdd}
 vref vref_source 0 dc 0.4 ac 1
 rref vref_source vref 1k noisy=0
 
-* released state, code held by the bench
-ven en_s 0 {dvdd}
-vrun run_s 0 {dvdd}
-vready ready_s 0 {dvdd}
-vlow low_s 0 0
-vt5 t5_s 0 {dvdd*floor(code/32)}
-vt4 t4_s 0 {dvdd*(floor(code/16)-2*floor(code/32))}
-vt3 t3_s 0 {dvdd*(floor(code/8)-2*floor(code/16))}
-vt2 t2_s 0 {dvdd*(floor(code/4)-2*floor(code/8))}
-vt1 t1_s 0 {dvdd*(floor(code/2)-2*floor(code/4))}
-vt0 t0_s 0 {dvdd*(code-2*floor(code/2))}
-ren en_s en 1k
-rrun run_s run 1k
-rready ready_s ready 1k
-rlow low_s low 1k
-rt5 t5_s t5 1k
-rt4 t4_s t4 1k
-rt3 t3_s t3 1k
-rt2 t2_s t2 1k
-rt1 t1_s t1 1k
-rt0 t0_s t0 1k
+.include released_drive.inc
 
 xldo vin 0 dvdd vout vref en run low low low low low ready t5 t4 t3 t2 t1 t0 dec bok ldo_analog
 iload vout 0 {iload}

@@ -9,35 +9,16 @@ flip points and the hysteresis their difference.
 """
 
 import argparse
-import pathlib
-import sys
 
 import numpy as np
+
+from shared import MeasureError, read_table as read_numbers, run
 
 COLUMNS = ["time", "v(da)", "v(db)", "v(dec)", "v(strobe)"]
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_table(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = path.read_text().split("\n", 1)
-    if lines[0].split()[:5] != COLUMNS:
-        raise MeasureError(f"{path}: the first line names {lines[0].split()[:5]}, not {', '.join(COLUMNS)}")
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: not a table of numbers ({error})") from None
-    if table.shape[0] < 10 or table.shape[1] < 5:
-        raise MeasureError(f"{path}: expected five columns and many rows, found shape {table.shape}")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: holds a value that is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    table = read_numbers(path, names=COLUMNS, rows=10)
     return table[:, :5].T
 
 
@@ -100,8 +81,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

@@ -8,30 +8,15 @@ loop-side node and, for a break at the output, the divider tap) and i_CASE.txt f
 
 import argparse
 import pathlib
-import sys
 
 import numpy as np
 
-
-class MeasureError(Exception):
-    pass
+from shared import MeasureError, read_table as read_numbers, run
 
 
 def read_table(path, columns):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: not a table of numbers ({error})") from None
-    if table.shape[0] < 3 or table.shape[1] < 1 + 2 * columns:
-        raise MeasureError(f"{path}: expected at least 3 rows of {1 + 2 * columns} columns, found {table.shape}")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: holds a value that is not finite")
+    table = read_numbers(path, columns=1 + 2 * columns)
     frequency = table[:, 0]
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasureError(f"{path}: frequencies do not rise")
     signals = [table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k in range(columns)]
     return frequency, signals
 
@@ -111,8 +96,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

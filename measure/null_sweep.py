@@ -14,16 +14,14 @@ import os
 import pathlib
 import re
 import subprocess
-import sys
+
+import shared
+from shared import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                          r"interrupted due to error|Unable to open|^Too (few|many) parameters", re.M)
-
-
-class MeasureError(Exception):
-    pass
 
 
 def number(word, line):
@@ -275,8 +273,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    shared.run(main)

@@ -7,34 +7,15 @@ stretch that stays within the window around the target up to the end of the run.
 """
 
 import argparse
-import pathlib
-import sys
 
 import numpy as np
 
-
-class MeasureError(Exception):
-    pass
+from shared import MeasureError, read_table, run
 
 
 def read_waveform(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    header = path.read_text().split("\n", 1)[0].split()
-    if header[:3] != ["time", "v(vout)", "v(en)"]:
-        raise MeasureError(f"{path}: the first line names {header[:3]}, not time, v(vout) and v(en) (wrdata needs wr_singlescale and wr_vecnames)")
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: not a table of numbers ({error})") from None
-    if table.shape[0] < 3 or table.shape[1] < 3:
-        raise MeasureError(f"{path}: expected columns time, vout, en; found shape {table.shape}")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: holds a value that is not finite")
+    table = read_table(path, names=["time", "v(vout)", "v(en)"], strictly_rising=False)
     time, vout, enable = table[:, 0], table[:, 1], table[:, 2]
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
     return time, vout, enable
 
 
@@ -73,8 +54,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

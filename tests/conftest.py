@@ -8,6 +8,9 @@ import pytest
 
 MEASURE = pathlib.Path(__file__).resolve().parent.parent / "measure"
 
+# the scripts import their shared module from their own folder, as when run from a bench
+sys.path.insert(0, str(MEASURE))
+
 
 def load(name):
     spec = importlib.util.spec_from_file_location(name, MEASURE / f"{name}.py")
@@ -27,12 +30,36 @@ def settle():
 
 
 @pytest.fixture(scope="session")
+def latch():
+    return load("latch_offset")
+
+
+@pytest.fixture(scope="session")
+def sweep():
+    return load("null_sweep")
+
+
+@pytest.fixture(scope="session")
 def run_script():
     def run(name, *arguments):
         command = [sys.executable, str(MEASURE / f"{name}.py"), *map(str, arguments)]
         return subprocess.run(command, capture_output=True, text=True, timeout=60)
 
     return run
+
+
+@pytest.fixture(scope="session")
+def rejected():
+    """Run a script on bad input: it must exit with status 1, an error message and no figure."""
+    def check(name, message, figure, *arguments):
+        command = [sys.executable, str(MEASURE / f"{name}.py"), *map(str, arguments)]
+        result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+        assert result.returncode == 1
+        assert result.stderr.startswith("error: ")
+        assert message in result.stderr
+        assert figure not in result.stdout
+
+    return check
 
 
 def figures(text):

@@ -1,4 +1,3 @@
-import importlib.util
 import pathlib
 
 import numpy as np
@@ -8,14 +7,6 @@ MEASURE = pathlib.Path(__file__).resolve().parent.parent / "measure"
 PERIOD = 1e-6
 STEP = 10e-9
 LEVEL = 1.8
-
-
-@pytest.fixture(scope="module")
-def latch():
-    spec = importlib.util.spec_from_file_location("latch_offset", MEASURE / "latch_offset.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def ramp_table(offset, hysteresis, cycles=100, span=0.025, inverted=False):

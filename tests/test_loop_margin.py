@@ -236,14 +236,10 @@ FAULTS = {
 
 
 @pytest.mark.parametrize("fault", sorted(FAULTS))
-def test_script_rejects_bad_input_with_status_1(run_script, tmp_path, fault):
+def test_script_rejects_bad_input_with_status_1(rejected, tmp_path, fault):
     build, message = FAULTS[fault]
     build(tmp_path)
-    result = run_script("loop_margin", tmp_path)
-    assert result.returncode == 1
-    assert result.stderr.startswith("error: ")
-    assert message in result.stderr
-    assert "pm_deg" not in result.stdout
+    rejected("loop_margin", message, "pm_deg", tmp_path)
 
 
 @pytest.mark.parametrize("fault", sorted(FAULTS))

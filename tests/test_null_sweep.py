@@ -1,4 +1,3 @@
-import importlib.util
 import pathlib
 import subprocess
 import sys
@@ -7,14 +6,6 @@ import pytest
 
 MEASURE = pathlib.Path(__file__).resolve().parent.parent / "measure"
 LOGIC = pathlib.Path(__file__).resolve().parent.parent / "cells" / "ldo_logic.sp"
-
-
-@pytest.fixture(scope="module")
-def sweep():
-    spec = importlib.util.spec_from_file_location("null_sweep", MEASURE / "null_sweep.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def linear(null, step=1.8, offset=0.3, divider=0.7, codes=range(64)):

@@ -133,13 +133,9 @@ FAULTS = {
 
 
 @pytest.mark.parametrize("fault", sorted(FAULTS))
-def test_script_rejects_bad_waveform_with_status_1(run_script, tmp_path, fault):
+def test_script_rejects_bad_waveform_with_status_1(rejected, tmp_path, fault):
     build, message = FAULTS[fault]
-    result = run_script("settle_time", build(tmp_path))
-    assert result.returncode == 1
-    assert result.stderr.startswith("error: ")
-    assert message in result.stderr
-    assert "settle_us" not in result.stdout
+    rejected("settle_time", message, "settle_us", build(tmp_path))
 
 
 @pytest.mark.parametrize("fault", sorted(FAULTS))
