@@ -16,6 +16,8 @@ enable: whole regulator from EN, trim search in the loop
 .include ../cells/ldo_discharge.sp
 * every node gets 1 gohm to ground, so nodes that float while the regulator is off still converge
 .option rshunt=1e9
+* trapezoidal integration takes fewer time points than gear on the search's edges
+.option method=trap
 .param vdd=1.8 dvdd=1.2 iload=1m cload=1f
 
 * supplies and reference
@@ -65,7 +67,7 @@ print vout_error_mv overshoot_mv iq_ua
 meas tran vout_off max v(vout) from=0 to=1u
 let off_ramp_mv = vout_off*1000
 print off_ramp_mv
-wrdata enable_waveform.txt v(vout) v(en)
+wrdata enable_waveform.txt v(vout) v(en) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * final code from the trim pins
 meas tran code_bit5 find v(trim5) at=46u

@@ -1,4 +1,4 @@
-power_up: VIN without DVDD, a VIN drop with the clock stopped, and EN falling with the clock stopped
+power_up: VIN ramps without DVDD
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -18,21 +18,15 @@ power_up: VIN without DVDD, a VIN drop with the clock stopped, and EN falling wi
 .option rshunt=1e9
 .param vdd=1.8 dvdd=1.2
 
-* VIN: 0 to 2 V in 10 us and, after a drop, in 100 us, both without DVDD; then the corner's
-* supply for the enable; a drop to 0 and back in 10 us at 170 us with EN and DVDD high
-vin vin 0 pwl(0 0 10u 2.0 15u 2.0 16u 0 20u 0 120u 2.0 124u 2.0 125u {vdd}
-+ 170u {vdd} 171u 0 175u 0 185u {vdd})
-
-* DVDD from 126 us, EN from 128 us to 242 us
-vdvdd dvdd_source 0 pwl(0 0 126u 0 126.1u {dvdd})
+* VIN: 0 to 2 V in 10 us and, after a drop, in 100 us, both without DVDD and with EN low;
+* the clock runs throughout
+vin vin 0 pwl(0 0 10u 2.0 15u 2.0 16u 0 20u 0 120u 2.0 124u 2.0 125u 2.0)
+vdvdd dvdd_source 0 0
 rdvdd dvdd_source dvdd 10
-ven en_source 0 pwl(0 0 128u 0 128.005u {dvdd} 242u {dvdd} 242.005u 0)
+ven en_source 0 0
 ren en_source en 1k
-
-* clock: to 165 us, stopped over the VIN drop, again from 200 us to 236 us
-vclk clk_source 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u 165)
-vclk2 clk_late clk_source pulse(0 {dvdd} 200.5u 5n 5n 495n 1u 36)
-rclk clk_late clk 1k
+vclk clk_source 0 pulse(0 1.2 0.5u 5n 5n 495n 1u 125)
+rclk clk_source clk 1k
 vref vref_source 0 0.4
 rref vref_source vref 1k
 
@@ -46,9 +40,7 @@ cload vout 0 100p
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout) v(xldo.xanalog.pg) v(ready) v(en) i(vload)
-tran 10n 250u 0 50n uic
-
-* without DVDD
+tran 10n 125u 0 50n uic
 meas tran vout_max_ramps max v(vout) from=0 to=125u
 let gap = v(vin) - v(xldo.xanalog.pg)
 meas tran pg_gap_fast max gap from=10u to=15u
@@ -58,17 +50,6 @@ let hold_gap_mv = pg_gap_fast*1000
 if pg_gap_slow > pg_gap_fast
   let hold_gap_mv = pg_gap_slow*1000
 end
-
-* VIN drop with EN high and the clock stopped
-meas tran vout_drop max v(vout) from=171u to=199u
-let drop_vout_max_mv = vout_drop*1000
-meas tran ready_after_drop max v(ready) from=172u to=199u
-
-* restart once the clock returns, then EN falls with the clock stopped
-meas tran vout_restart avg v(vout) from=235u to=241u
-let restart_error_mv = abs(vout_restart - 1.2)*1000
-meas tran off_time when gap=0.1 fall=last from=242u
-let off_us = off_time*1e6 - 242
-print vout_max_mv hold_gap_mv drop_vout_max_mv ready_after_drop restart_error_mv off_us
+print vout_max_mv hold_gap_mv
 .endc
 .end

@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - With EN high during a VIN ramp the search runs unpowered and ends on a rail code.
      - serious
      - bias_ok from the bias block resets the sequencer asynchronously while low, and the search starts only after it is high and synchronised.
-     - startup bench (VIN ramp case, bias_ok printed); power_up bench (VIN drop with EN high, rows off_after_vin_drop and restart_after_vin_drop).
+     - startup bench (VIN ramp case, bias_ok printed); vin_drop bench (VIN drop with EN high, rows off_after_vin_drop and restart_after_vin_drop).
    * - 7
      - With DVDD absent a cross-coupled shifter floats and can turn the pass device on.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - EN as a synchronous reset does nothing while the clock is stopped.
      - moderate
      - EN resets the logic asynchronously and is released through two flops; the VIN-domain hold-off acts on shifted EN without the clock.
-     - row off_time (power_up, EN falling with the clock stopped); the logic bench's reset checks.
+     - row off_time (vin_drop, EN falling with the clock stopped); the logic bench's reset checks.
    * - 9
      - The undershoot budget does not close with a 100 ns SRE.
      - serious
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - After READY, with the clock stopped, a VIN collapse either leaves run high or leaves the output off with no clock to restart it.
      - serious
      - bias_ok low resets the sequencer and READY asynchronously, so run drops and the pass gate returns to VIN without the clock. The clock is required while EN is high and READY low.
-     - rows off_after_vin_drop, ready_low_after_vin_drop and restart_after_vin_drop (power_up). READY and run drop and the output restarts with the clock, but VOUT still reaches 382 mV at ss_cold while VIN returns (off_after_vin_drop, open).
+     - rows off_after_vin_drop, ready_low_after_vin_drop and restart_after_vin_drop (vin_drop). READY and run drop and the output restarts with the clock, but VOUT still reaches 382 mV at ss_cold while VIN returns (off_after_vin_drop, open).
 
 Review of the first landing
 ---------------------------
