@@ -49,8 +49,8 @@ xmrs PG READY_VB rs1 VSS sg13_hv_nmos w=2u l=0.45u $ off once ready
 xmrr rs1 RUN_V rs2 VSS sg13_hv_nmos w=2u l=0.45u $ off before run
 xmrb rs2 vbs VSS VSS sg13_hv_nmos w=24u l=4u $ 12 uA, so VOUT can rise at 1.2 V/us against cm2 and the loop follows the ramp
 
-xcm2a PG VOUT cap_cmim w=54.8u l=54.8u $ inner miller around the pass device, two halves of 4.5 pF, each under the largest mim device
-xcm2b PG VOUT cap_cmim w=54.8u l=54.8u
+xcm2a PG VOUT cap_cmim w=63.2u l=63.2u $ inner miller around the pass device, two halves of 6 pF under the largest mim device, 9 pF left 40 deg at ss with fast passives
+xcm2b PG VOUT cap_cmim w=63.2u l=63.2u
 xcs VOUT srs cap_cmim w=63.2u l=63.2u $ cs, 6 pF, couples a vout dip into the common gate
 
 xwpg PG VSS cparasitic c=50f

@@ -48,10 +48,10 @@ Each figure is the worst of the two temperatures unless a temperature is named. 
      - ff_slow_passives
    * - phase_margin (deg)
      - at least 45
-     - 55.2
-     - 57.3
-     - 40.2 at -20 C, missed (57.7 at 85 C)
-     - 57.5
+     - 51.2
+     - 54.8
+     - 50.2 at -20 C (53.6 at 85 C)
+     - 54.7
    * - dropout (mV)
      - at most 12
      - 1.10
@@ -97,7 +97,7 @@ Each figure is the worst of the two temperatures unless a temperature is named. 
 
 The half step lies between 0.45 and 0.47 LSB at every crossing, and the 31-to-32 step between 1.12 and 1.24 LSB.
 
-Open case
----------
+Phase margin at ss with fast passives
+-------------------------------------
 
-At ss_fast_passives and -20 C the loop broken at VOUT crosses unity at 1.4 to 1.7 MHz, against about 0.65 MHz at the other crossings, and the margin at 0.1 mA with 100 pF is 40.2 degrees (58.9 degrees with no load capacitance). The break at fb keeps 72.8 degrees or more. The cause has not been found yet, and the case is listed in signoff/pending. The slow corner of the sign-off run (slow passives, 1.5 V, -20 C) shows the same trend to a smaller degree, with its crossover at about 1.1 MHz.
+The first run, with 9 pF of Cm2, gave 40.2 degrees at ss_fast_passives and -20 C (0.1 mA, 100 pF, loop broken at VOUT), with the VOUT-break crossover at 1.4 to 1.7 MHz against about 0.65 MHz at the other crossings. The break at fb kept 72.8 degrees or more. Two loop runs at ss, 1.5 V and -20 C, one with fast resistors and slow capacitors and one the other way round (a scratch configuration with those two corners, `--samples 0`), gave 41.4 degrees and 61.2 degrees, so the resistors set the case. The self-biased reference gives about a fifth more current with fast resistors (bias_startup 0.952 uA against 0.784 uA at ss_high_supply), which raises the second stage's transconductance and with it the inner crossover f_in (Regulator loop, Pole and zero estimates), up to where the output pole at 0.1 mA and 100 pF and the mirror poles take the phase. Cm2 was raised from 9 to 12 pF (two 63.2 um MIM devices), which lowers f_in by about a fifth. The phase margin row above is from `signoff sim crossings/ldo_crossings.toml loop --corner ff_low_supply,ss_high_supply,ss_fast_passives,ff_slow_passives --at temp=-20,85 --samples 0 -j 1` on the commit that set Cm2 to 12 pF. The other rows are from the first run; their benches are DC or bias-only and Cm2 does not enter them. At the sign-off corners the change costs margin where the inner loop was already slow (57.1 to 53.2 degrees worst, in a loop run at tt, ss_cold and ff_hot on the same change) and leaves the undershoot at 88.9 mV worst.

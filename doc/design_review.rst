@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - A soft-start RC left in the reference path adds noise and an offset that the search never sees.
      - serious
      - The 250 kohm ramp resistor is shorted by a 10 um switch during the search and once READY is high. In regulation INP passes two 10 um switches in series (the bypass and the always-on input switch) and INN one (the fb switch); the search compares the two inputs through the same input switches as regulation.
-     - rows noise and noise_stretch (released state). A per-switch noise list and a run against a reference tied straight to the amplifier are not made yet (pending).
+     - rows noise and noise_stretch (released state); `make reference-direct` (records/ldo_records.toml) sets the released state with the switches in the path beside the reference and fb tied straight to the amplifier, and lists each switch's share of the integrated noise. At tt, ss_cold and ff_hot the switches move VOUT by less than 0.001 mV and add 4.2 to 5.8 uVrms in quadrature to 50.4 to 56.5 uVrms (xsp, xsf and xbr 2.6 to 3.5 uVrms each, the ramp resistor 0.1 to 0.2 uVrms).
    * - 5
      - Supply ripple enters in proportion to the trim code.
      - moderate

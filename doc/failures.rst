@@ -12,6 +12,9 @@ Inner Ca loop unstable
 A stronger second stage made the margin worse
    Doubling the current of the pg mirror raised the inner-loop crossover into the output pole at 0.1 mA and 100 pF (margin from 26 to 18 degrees). Fix: the mirror was halved instead.
 
+Margin lost with fast resistors at ss
+   At ss, 1.5 V and -20 C with fast passives the loop broken at VOUT kept 40.2 degrees at 0.1 mA and 100 pF. The self-biased reference gives more current with low resistance, the second stage gains transconductance, and the inner crossover rose to 1.4 to 1.7 MHz, near the output pole at light load. Fix: Cm2 from 9 to 12 pF, which gave 50.2 degrees there and 53.2 degrees worst at the sign-off corners (Crossings of the ranges).
+
 Mirror load in triode
    The first NMOS mirror (10/10 um at 5 uA) needed 0.9 V of gate drive, so drain B sat at 1.09 V and the feedback-side input device had 65 mV across it. Fix: 40/5 um devices, with drains A and B near 0.68 V.
 

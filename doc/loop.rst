@@ -8,7 +8,7 @@ How the loop works
 
 The error amplifier compares INP (the reference) with INN (fb through the input switch). Its PMOS pair xm1 and xm2 feeds a cascoded NMOS mirror. The diode side (xmnb behind xmcb) sits on drain B, and the output side (xmna behind the common-gate device xmcg) drives o1 on drain A. The common-gate node cg, the source of xmcg, is a low-impedance node (1/gm of xmcg), and Ca (xca1 and xca2, 9 pF in all) couples VOUT into it. A rise of VOUT pushes current through Ca into cg, lowers the current of xmcg and so raises o1. This is the active-capacitive feedback path. Around the pass device it forms an inner loop that does not pass through the divider, and in the paper's terms xmcg is the feedback stage with transconductance g_mfa. The node o1 also carries xc1 (1.5 pF), the AC-boost capacitor Cm (xcm, 1 pF) and, through the switch xmfs, the 4.1 pF gate of the feedforward sink.
 
-The second stage is xm10 into the diode xm12 (node d2), mirrored by xm13 onto the pass gate pg against the sink xm14. Its AC-boost path is xmfv, whose gate gfv is held at vbn1 through 2.4 Mohm of rhigh and is driven from o1 through Cm above about 64 kHz. Above that corner xmfv adds its transconductance to that of xm10 at d2. The pass device xmp (2.5 mm) has the Miller capacitor Cm2 (xcm2a and xcm2b, 9 pF) from pg to VOUT. The feedforward sink xmf1 takes its gate from o1, so it pulls VOUT down in phase with the pass path, and it holds a standing current of about 43 uA in the pass device at the lowest load.
+The second stage is xm10 into the diode xm12 (node d2), mirrored by xm13 onto the pass gate pg against the sink xm14. Its AC-boost path is xmfv, whose gate gfv is held at vbn1 through 2.4 Mohm of rhigh and is driven from o1 through Cm above about 64 kHz. Above that corner xmfv adds its transconductance to that of xm10 at d2. The pass device xmp (2.5 mm) has the Miller capacitor Cm2 (xcm2a and xcm2b, 12 pF) from pg to VOUT. The feedforward sink xmf1 takes its gate from o1, so it pulls VOUT down in phase with the pass path, and it holds a standing current of about 43 uA in the pass device at the lowest load.
 
 The slew-rate enhancer senses VOUT through Cs (xcs, 6 pF) into the common-gate device xms. Its current is copied 1:1 onto pg through xsd, xsl, xsld and xslo. For small signals this linear copy is a second Miller path from VOUT to pg, buffered by xms, and unlike Cm2 it has no feedthrough to the output. The class-B copy (xsm, xso, xsn, xsg) carries nothing at rest and has no small-signal gain. The paper treats its enhancer as outside the frequency response, but in this design the linear copy sets a zero near the crossover of the inner loop.
 
@@ -88,7 +88,7 @@ The outer loop, broken at fb, sees the inner loop closed. Where the inner loop g
    T_{fb}(s) \approx \frac{\beta G_m}{s C_a} \, \frac{1 + s/z_f}{1 + s/p_f} \, \frac{T_{in}}{1 + T_{in}},
    \qquad f_{fb} \approx \frac{\beta G_m}{2 \pi C_a}.
 
-This is the paper's single-pole behaviour (Eq. (2) to (4)), with the unity-gain frequency set by Gm and Ca. The inner loop's closing shows up as a pair of poles near 1.5 MHz. The remaining estimates are the output pole of the pass stage with its Miller capacitor, the right-half-plane zero of Cm2, the boost corner, and the poles of the amplifier mirror and of d2:
+This is the paper's single-pole behaviour (Eq. (2) to (4)), with the unity-gain frequency set by Gm and Ca. The inner loop's closing shows up as a pair of poles near 1.3 MHz. The remaining estimates are the output pole of the pass stage with its Miller capacitor, the right-half-plane zero of Cm2, the boost corner, and the poles of the amplifier mirror and of d2:
 
 .. math::
 
@@ -110,13 +110,13 @@ C_o1                                          6.66 pF      6.65 pF      6.65 pF
 gm of xmp                                     3.33 mS      14.9 mS      60.2 mS
 gm of xmf1                                    544 uS       542 uS       535 uS
 f_fb = beta Gm / (2 pi Ca)                    0.358 MHz    0.358 MHz    0.358 MHz
-f_in                                          0.658 MHz    0.657 MHz    0.652 MHz
+f_in                                          0.511 MHz    0.510 MHz    0.506 MHz
 G_cg / (2 pi Ca)                              1.80 MHz     1.80 MHz     1.80 MHz
 f_s, enhancer zero                            0.431 MHz    0.431 MHz    0.431 MHz
-z_ff / 2 pi, feedforward zero                 2.43 MHz     10.9 MHz     44.3 MHz
+z_ff / 2 pi, feedforward zero                 2.03 MHz     9.11 MHz     37.0 MHz
 f_b, boost corner                             64 kHz       64 kHz       64 kHz
-p_o / 2 pi with 100 pF                        3.96 MHz     16.7 MHz     64.5 MHz
-z_rhp / 2 pi                                  59 MHz       263 MHz      1062 MHz
+p_o / 2 pi with 100 pF                        4.20 MHz     17.9 MHz     69.6 MHz
+z_rhp / 2 pi                                  44 MHz       197 MHz      798 MHz
 p_m / 2 pi, amplifier mirror                  9.9 MHz      9.9 MHz      9.9 MHz
 z_f / 2 pi and p_f / 2 pi                     13.2, 9.3    13.2, 9.3    13.2, 9.3
 p_d2 / 2 pi                                   174 MHz      174 MHz      172 MHz
@@ -129,51 +129,51 @@ Model
 
 doc/loop_model.py solves the nodal equations above with every device carried in full. Each MOS device contributes its gm, gmb and gds and its complete charge matrix (the intrinsic capacitances with their transcapacitances, the overlap capacitances and the junctions), and the script also includes the tail node, the mirror nodes drain B and xb, the switches and the latch input devices on o1, and the divider as six rppd units with their body capacitance. Only the enhancer's mirrors are taken as ideal current copies, and the steering switches on drain A contribute only their capacitance. The loop is then broken at fb and at VOUT with the same double injection and the same phase-margin rule as measure/loop_margin.py. The poles and zeros that the script prints are those of the voltage transfer with the loop side driven by an ideal source and a copy of its load placed on the return node. Their margins agree with the double injection to within 0.5 degrees in every case.
 
-The operating point is made of two DC solutions, both written and run by the script (`python3 doc/loop_model.py --out build/work/loop/model`). The first is the bias block alone, with the diodes that its three sinks feed in the regulator and a nodeset that selects its working state. It gives 1.0078, 1.0024 and 0.9986 uA on IBC, IBP and IBS. The second is the loop testbench's circuit with the fourteen level shifters replaced by ideal VIN-level sources (through 1 kohm) in the released state at mid-scale trim, and the bias block replaced by ideal sinks of those three currents. Both are found by gmin stepping. With the bias block in place the whole deck does not converge by DC. In a hand run at tt and 27 C, gmin and source stepping failed and ngspice's transient fallback left gfv 116 mV above vbn1 and the enhancer's 6 pF node unsettled. The script therefore rejects a log in which ngspice fell back on a transient, and an operating point with VOUT more than 10 mV from 1.2 V or gfv more than 30 mV from vbn1. The run used here has VOUT at 1.1997 V and gfv 14 mV below vbn1 at every load. The testbench runs in the table below took their operating point from a 100 us power-up transient with the shifters and the bias block in place. The loop testbench now takes it from the DC solution of the whole circuit (Design review, R1), and the sign-off run's margins are in the README's results table.
+The operating point is made of two DC solutions, both written and run by the script (`python3 doc/loop_model.py --out build/work/loop/model`). The first is the bias block alone, with the diodes that its three sinks feed in the regulator and a nodeset that selects its working state. It gives 1.0078, 1.0024 and 0.9986 uA on IBC, IBP and IBS. The second is the loop testbench's circuit with the fourteen level shifters replaced by ideal VIN-level sources (through 1 kohm) in the released state at mid-scale trim, and the bias block replaced by ideal sinks of those three currents. Both are found by gmin stepping. With the bias block in place the whole deck does not converge by DC. In a hand run at tt and 27 C, gmin and source stepping failed and ngspice's transient fallback left gfv 116 mV above vbn1 and the enhancer's 6 pF node unsettled. The script therefore rejects a log in which ngspice fell back on a transient, and an operating point with VOUT more than 10 mV from 1.2 V or gfv more than 30 mV from vbn1. The run used here has VOUT at 1.1997 V and gfv 14 mV below vbn1 at every load. The testbench runs in the table below take their operating point from the DC solution of the whole circuit, with the shifters and the bias block in place (Design review, R1). The sign-off run's margins are in the README's results table.
 
 Model against testbench
 -----------------------
 
-Each entry is the phase margin in degrees and the crossover in MHz. The table is printed by `python3 doc/loop_model.py --out build/work/loop/model --bench Schematic=build/work/loop/tt/spec --bench Extracted=build/work/loop/tt_ext/spec --sensitivity`, which also printed every other model figure in this section. The testbench columns are from `signoff sim signoff/ldo.toml loop --corner tt --at temp=27 --schematic --out build/work/loop/tt -j 2` (schematic of every block, worst 57.88 degrees at 0.724 MHz) and the same command without --schematic into build/work/loop/tt_ext (extracted core, worst 57.33 degrees at 0.754 MHz).
+Each entry is the phase margin in degrees and the crossover in MHz. The table is printed by `python3 doc/loop_model.py --out build/work/loop/model --bench Schematic=build/work/loop/tt/spec --bench Extracted=build/work/loop/tt_ext/spec --sensitivity`, which also printed every other model figure in this section. The testbench columns are from `signoff sim signoff/ldo.toml loop --corner tt --at temp=27 --schematic --out build/work/loop/tt -j 2` (schematic of every block, worst 55.16 degrees at 0.586 MHz) and the same command without --schematic into build/work/loop/tt_ext (extracted core, worst 54.69 degrees at 0.562 MHz), both on the commit that set Cm2 to 12 pF.
 
 =====  ======  ======  =============  =============  =============
 Break  Load    C       Model          Schematic      Extracted
 =====  ======  ======  =============  =============  =============
-fb     0.1 mA  0 pF    67.5 at 0.292  67.0 at 0.291  66.2 at 0.312
-fb     0.1 mA  100 pF  66.8 at 0.297  66.3 at 0.295  65.4 at 0.317
-fb     1 mA    0 pF    66.2 at 0.298  65.6 at 0.296  64.7 at 0.318
-fb     1 mA    100 pF  66.0 at 0.299  65.5 at 0.298  64.5 at 0.320
-fb     10 mA   0 pF    65.7 at 0.300  65.1 at 0.298  64.2 at 0.321
-fb     10 mA   100 pF  65.6 at 0.300  65.0 at 0.299  64.1 at 0.321
-VOUT   0.1 mA  0 pF    70.6 at 0.755  70.4 at 0.749  70.1 at 0.780
-VOUT   0.1 mA  100 pF  62.3 at 0.773  61.9 at 0.767  61.5 at 0.798
-VOUT   1 mA    0 pF    61.4 at 0.739  61.0 at 0.731  60.6 at 0.761
-VOUT   1 mA    100 pF  59.5 at 0.744  59.1 at 0.737  58.6 at 0.767
-VOUT   10 mA   0 pF    58.8 at 0.731  58.4 at 0.723  57.8 at 0.753
-VOUT   10 mA   100 pF  58.4 at 0.733  57.9 at 0.724  57.3 at 0.754
+fb     0.1 mA  0 pF    63.9 at 0.281  63.4 at 0.278  62.3 at 0.275
+fb     0.1 mA  100 pF  63.0 at 0.286  62.5 at 0.282  61.4 at 0.280
+fb     1 mA    0 pF    62.0 at 0.288  61.3 at 0.285  60.2 at 0.282
+fb     1 mA    100 pF  61.7 at 0.289  61.1 at 0.286  60.0 at 0.283
+fb     10 mA   0 pF    61.3 at 0.290  60.6 at 0.287  59.5 at 0.284
+fb     10 mA   100 pF  61.2 at 0.290  60.6 at 0.287  59.4 at 0.284
+VOUT   0.1 mA  0 pF    68.4 at 0.618  68.0 at 0.606  67.1 at 0.579
+VOUT   0.1 mA  100 pF  62.0 at 0.627  61.6 at 0.615  61.1 at 0.588
+VOUT   1 mA    0 pF    58.6 at 0.604  58.1 at 0.592  57.6 at 0.567
+VOUT   1 mA    100 pF  57.2 at 0.607  56.7 at 0.594  56.2 at 0.570
+VOUT   10 mA   0 pF    56.0 at 0.599  55.5 at 0.586  55.0 at 0.562
+VOUT   10 mA   100 pF  55.6 at 0.599  55.2 at 0.586  54.7 at 0.562
 =====  ======  ======  =============  =============  =============
 
-The model and the schematic testbench agree to within 0.6 degrees and 1.2% in crossover. The model is higher in every case, by 0.5 to 0.6 degrees at fb and 0.2 to 0.5 degrees at VOUT, and its crossover is 0.3 to 1.2% higher. Both have a single unity crossing in every case. Its known omissions all take phase:
+The model and the schematic testbench agree to within 0.7 degrees and 2.2% in crossover. The model is higher in every case, by 0.5 to 0.7 degrees at fb and 0.4 to 0.5 degrees at VOUT, and its crossover is 1.0 to 2.2% higher. Both have a single unity crossing in every case. Its known omissions all take phase:
 
 - The enhancer's mirror nodes (sp, sl and sn) are ideal copies in the model. Node sp has 6 uS of diode against the gates of three 2/1 um devices and the drain of xms, a pole of some tens of MHz in the linear path onto pg, which is part of both loops.
 - The bias lines are AC ground. The cascode gate vcg hangs on a weak 0.3/6 um diode and carries the gate-source capacitance of xmcg and xmcb, and vbn1 carries the gate of xm14 and the rhigh string.
 - The input switch xsf (about 1 kohm) is a short in the model, and the body capacitance of the rhigh segments and the 55 mohm series resistance of each MIM capacitor are left out.
 - The operating points differ slightly: the model's comes from a DC solution with ideal logic levels and bias currents, the testbench's from its power-up transient.
 
-The estimates of the previous section explain the shape of both loop gains but not the last few degrees. The outer crossover (0.29 to 0.30 MHz) lies below beta Gm/(2 pi Ca) = 0.358 MHz because the model's loop gain broken at VOUT is only 2.7 to 3.1 there, so T_in/(1 + T_in) is not yet 1, and because the enhancer pole at 0.30 to 0.31 MHz, which turns into a zero at 0.43 MHz, lowers the magnitude. The inner crossover (0.72 to 0.75 MHz) lies above f_in (0.65 to 0.66 MHz) because the divider path and the Ca path add with some lead and the Ca pole at 1.8 MHz only begins to act. The 100 pF load costs most at 0.1 mA, where the output pole comes down to 4.0 to 4.2 MHz (3.96 MHz estimated) and the VOUT-break margin falls from 70.6 to 62.3 degrees in the model (70.4 to 61.9 in the testbench). Without a load capacitor the VOUT-break margin still falls with the load (70.6, 61.4 and 58.8 degrees in the model), and the feedforward zero is the reason. With the transconductance of xmf1 removed, the model gives 57.2, 58.2 and 58.0 degrees at 0.1, 1 and 10 mA. At 0.1 mA z_ff lies at 2.4 MHz and adds about 13 degrees at the crossover, while at 10 mA it lies at 44 MHz and adds less than one. The least margin of the design is therefore at full load, 57.9 degrees in the schematic testbench at 10 mA and 100 pF, where the inner loop has only the divider, enhancer and boost zeros to recover phase.
+The estimates of the previous section explain the shape of both loop gains but not the last few degrees. The outer crossover (0.28 to 0.29 MHz) lies below beta Gm/(2 pi Ca) = 0.358 MHz because the model's loop gain broken at VOUT is only 2.6 there, so T_in/(1 + T_in) is not yet 1, and because the enhancer pole at 0.29 to 0.30 MHz, which turns into a zero at 0.43 MHz, lowers the magnitude. The inner crossover (0.60 to 0.63 MHz) lies above f_in (0.51 MHz) because the divider path and the Ca path add with some lead and the Ca pole at 1.8 MHz only begins to act. The 100 pF load costs most at 0.1 mA, where the output pole comes down to 4.1 to 4.5 MHz (4.20 MHz estimated) and the VOUT-break margin falls from 68.4 to 62.0 degrees in the model (68.0 to 61.6 in the testbench). Without a load capacitor the VOUT-break margin still falls with the load (68.4, 58.6 and 56.0 degrees in the model), and the feedforward zero is the reason. With the transconductance of xmf1 removed, the model gives 54.3, 55.3 and 55.1 degrees at 0.1, 1 and 10 mA. At 0.1 mA z_ff lies at 2.0 MHz and adds about 14 degrees at the crossover, while at 10 mA it lies at 37 MHz and adds less than one. The least margin of the design is therefore at full load, 55.2 degrees in the schematic testbench at 10 mA and 100 pF, where the inner loop has only the divider, enhancer and boost zeros to recover phase.
 
-The extracted core gives 0.8 to 1.0 degrees less than the schematic at fb and 0.3 to 0.6 degrees less at VOUT, with crossovers about 7% and 4% higher. In the drawn core the pair and the mirror are separate single-finger instances with drawn junction areas (pre_layout=0), and 0.13 and 0.15 pF of wiring sit on drains A and B. These differences were not analysed further, and the model describes the schematic only.
+The extracted core gives 1.1 to 1.2 degrees less than the schematic at fb and 0.5 to 0.9 degrees less at VOUT, with crossovers about 1% and 4% lower. In the drawn core the pair and the mirror are separate single-finger instances with drawn junction areas (pre_layout=0), and 0.13 and 0.15 pF of wiring sit on drains A and B. These differences were not analysed further, and the model describes the schematic only.
 
 The poles and zeros the model finds (in MHz, at 1 mA with no load capacitor) are listed below. A pair is given by its magnitude and q.
 
 =============  ======================================================  =======================================================
 Break          Poles                                                   Zeros
 =============  ======================================================  =======================================================
-fb             5.0e-8 (dominant), 0.0555 (boost), 0.311 (enhancer),    0.0575 (boost), 0.433 (enhancer), 4.78 (q 0.55, Ca path),
-               1.48 (q 0.63, inner loop), 8.57 (p_f), 12.2 (mirror)    17.6 (z_f with the divider's body capacitance)
-VOUT           5.0e-6, 0.00473 (o1), 0.0746 (boost), 0.729             0.0575 (boost), 0.337 (divider and Ca paths),
+fb             5.0e-8 (dominant), 0.0551 (boost), 0.299 (enhancer),    0.0575 (boost), 0.433 (enhancer), 4.51 (q 0.56, Ca path),
+               1.32 (q 0.58, inner loop), 8.57 (p_f), 12.2 (mirror)    17.6 (z_f with the divider's body capacitance)
+VOUT           4.7e-6, 0.0042 (o1), 0.0744 (boost), 0.657              0.0575 (boost), 0.337 (divider and Ca paths),
                (enhancer), 1.80 and 1.84 (Ca path), 10.8 and 13        0.433 (enhancer), 1.82 (Ca path), 10.6 and 13.3
-               (mirror, divider)                                       (mirror, divider), 14.6 (z_ff)
+               (mirror, divider)                                       (mirror, divider), 11.7 (z_ff)
 =============  ======================================================  =======================================================
 
-The labels come from the script's --sensitivity option, which raises one capacitance or transconductance at a time by 20% and prints the roots that move. The 14.6 MHz zero at the VOUT break moves with the transconductances of the second stage, the pass device and xmf1, and it is z_ff (10.9 MHz estimated). The 1.80 to 1.84 MHz pole and zero at the VOUT break are the Ca path and the copy of its load, and they nearly cancel. The boost corner is a doublet in both loops, so Cm raises G_2h above 64 kHz without costing phase. No case shows a stability fault: every margin is above 57 degrees and no case has a second unity crossing.
+The labels come from the script's --sensitivity option, which raises one capacitance or transconductance at a time by 20% and prints the roots that move. The 11.7 MHz zero at the VOUT break moves with the transconductances of the second stage, the pass device and xmf1, and it is z_ff (9.11 MHz estimated). The 1.80 to 1.84 MHz pole and zero at the VOUT break are the Ca path and the copy of its load, and they nearly cancel. The boost corner is a doublet in both loops, so Cm raises G_2h above 64 kHz without costing phase. No case shows a stability fault: every margin is above 54 degrees and no case has a second unity crossing.

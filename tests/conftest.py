@@ -40,6 +40,11 @@ def sweep():
 
 
 @pytest.fixture(scope="session")
+def switch():
+    return load("switch_noise")
+
+
+@pytest.fixture(scope="session")
 def run_script():
     def run(name, *arguments):
         command = [sys.executable, str(MEASURE / f"{name}.py"), *map(str, arguments)]
