@@ -39,6 +39,8 @@ cload vout 0 100p
 .include released_nodeset.inc
 
 .control
+set wr_singlescale
+set wr_vecnames
 save all
 .include released_seed.inc
 op
@@ -46,6 +48,7 @@ let released_fb = v(xldo.fb)
 let released_window = 0.005
 .include released_check.inc
 tran 2n 25u 0 10n
+wrdata load_step_waveform.txt v(vout)
 meas tran before avg v(vout) from=3u to=5u
 meas tran lowest min v(vout) from=5u to=15u
 meas tran highest max v(vout) from=15u to=25u

@@ -34,6 +34,8 @@ cbok bok 0 5f
 .include released_nodeset.inc
 
 .control
+set wr_singlescale
+set wr_vecnames
 save all
 .include released_seed.inc
 op
@@ -44,5 +46,7 @@ noise v(vout) vref dec 20 10 100k
 let vout_uvrms = onoise_total*1e6
 print vout_uvrms
 display
+setplot previous
+wrdata noise_spectrum.txt onoise_spectrum
 .endc
 .end

@@ -34,6 +34,8 @@ cbok bok 0 5f
 .include released_nodeset.inc
 
 .control
+set wr_singlescale
+set wr_vecnames
 save all
 set rejection_plots = ( )
 foreach code 0 32 63
@@ -45,6 +47,7 @@ foreach code 0 32 63
   let released_window = 0.04
   .include released_check.inc
   ac dec 10 1k 100k
+  wrdata psrr_code{$code}.txt v(vout) v(vin)
   meas ac rejection_code{$code}_db find vdb(vout) at=10k
   let rejection_db = rejection_code{$code}_db
   set rejection_plots = ( $rejection_plots $curplot )

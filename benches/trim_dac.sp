@@ -35,6 +35,8 @@ cbok bok 0 5f
 .include released_nodeset.inc
 
 .control
+set wr_singlescale
+set wr_vecnames
 save all
 set released = ( )
 foreach code 0 1 31 32 63 32
@@ -46,6 +48,7 @@ foreach code 0 1 31 32 63 32
   .include released_seed.inc
   op
   set released = ( $released $curplot )
+  wrdata trim_point{$#released}.txt v(vout) v(xldo.fb) v(en) v(half) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
   let fb_mv = v(xldo.fb)*1000
 
   * the released state, with fb and VOUT given room for the trim span; an Error line voids the run

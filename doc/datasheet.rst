@@ -1,0 +1,133 @@
+runnel-quiet datasheet
+======================
+
+runnel-quiet is a capacitor-free low-dropout regulator for IHP SG13G2. It delivers 1.2 V at 0.1 to 10 mA into 0 to 100 pF from a 1.5 to 2.0 V supply, for the low-noise analog front end of a wearable ECG and bio-impedance chip. Its main figure is the integrated output noise from 10 Hz to 100 kHz, taken with a noiseless reference.
+
+The loop is a three-stage amplifier around an sg13_hv PMOS pass device, compensated by AC boosting and active feedback (ACB-AFFC). A PMOS-input error amplifier with a mirror load drives the second stage and, through Cm, its AC-boost path. Ca feeds VOUT back into the common-gate node of the mirror, and a feedforward sink forms a push-pull output with the pass device. The divider sets RF1 at twice RF2, with CF1 (0.1 pF) across RF1. At every enable the regulator holds its pass device off, trims the offset of its error amplifier with a 6-bit steering DAC and a successive-approximation search decided by a StrongARM latch, and then releases the output. The loop and its equations are given in Regulator loop, and the trim in Offset trim.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 66
+
+   * - Pin
+     - Domain
+     - Direction
+     - Function
+   * - VIN
+     - supply
+     - in
+     - 1.5 to 2.0 V, supplies every analog block
+   * - VSS
+     - supply
+     - in
+     - ground
+   * - DVDD
+     - supply
+     - in
+     - 1.2 V logic supply for the trim logic, present whenever EN can be high
+   * - VOUT
+     - VIN
+     - out
+     - 1.2 V regulated output, no external capacitor needed
+   * - VREF
+     - analog
+     - in
+     - 0.4 V reference, high impedance
+   * - EN
+     - DVDD
+     - in
+     - enable, active high; low holds the pass gate at VIN, turns the bias off and pulls VOUT down
+   * - CLK
+     - DVDD
+     - in
+     - 1 MHz clock for the trim sequence, needed while EN is high and READY is low
+   * - READY
+     - DVDD
+     - out
+     - high once the trim is done and the output is released
+   * - TRIM5 to TRIM0
+     - DVDD
+     - out
+     - trim code, for test (TRIM5 is the most significant bit)
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Range
+     - Sign-off corners
+   * - VIN
+     - 1.5 to 2.0 V
+     - 1.5 V (ss), 1.8 V (tt), 2.0 V (ff)
+   * - DVDD
+     - 1.08 to 1.32 V
+     - 1.08 V (ss), 1.2 V (tt), 1.32 V (ff)
+   * - Temperature
+     - -20 to 85 C
+     - -20 C (ss), 27 C (tt), 85 C (ff), and both ends at every corner where a row asks
+   * - Load current
+     - 0.1 to 10 mA
+     -
+   * - Load capacitance
+     - 0 to 100 pF
+     -
+   * - VREF
+     - 0.4 V
+     -
+   * - CLK
+     - 1 MHz
+     -
+
+The slow corner uses the high-resistance passives (wcs) and the fast corner the low-resistance ones (bcs).
+
+Enable sequence
+---------------
+
+While EN is low the pass gate is held at VIN, the bias block is off and a pull-down driven from DVDD holds VOUT near ground. When EN rises the bias block starts. Once its bias_ok output is high, the trim logic leaves reset through a two-flop synchroniser and counts clock cycles. The sequence below is counted in cycles of CLK from that release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 66
+
+   * - Phase
+     - Cycles
+     - What happens
+   * - Calibration
+     - 1 to 17
+     - The pass device is held off and both amplifier inputs sit on VREF through their input switches.
+   * - Search
+     - 5 to 16
+     - Six bits, most significant first, from code 100000. Each bit takes two cycles: drains A and B are equalised for half a cycle, the trial bit is set, o1 integrates for one cycle and the latch is strobed. Its decision keeps or clears the bit.
+   * - Half step
+     - from 17
+     - Half an LSB is added towards the higher code.
+   * - Preset
+     - 18
+     - o1 is lifted to the side that keeps the pass device off.
+   * - Release
+     - from 19
+     - The output is released, and the amplifier's reference input ramps from 0 V through the soft-start resistor (1 us time constant).
+   * - READY
+     - from 24
+     - READY is asserted, the soft-start resistor is shorted and the slew-rate enhancer is enabled. CLK may be stopped.
+
+When EN falls the logic is reset asynchronously and the VIN-domain hold-off acts without the clock. A VIN drop with EN high also resets the sequence through bias_ok, so a new search runs once the clock returns. The enable transient in Characteristic curves shows the search, READY and the output.
+
+.. include:: datasheet_results.rst
+
+Drawn core
+----------
+
+The core (error amplifier with its trim DAC, second stage, Ca and Cm) is drawn by layout/ldo_core.py with a common-centroid input pair. Every row of the regulator simulates its extraction, and the other blocks are simulated from their schematics with estimated wire loads.
+
+.. figure:: layout.png
+   :width: 70%
+
+   The drawn core, pictured from its GDS by ``make layout-picture``.

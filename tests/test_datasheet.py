@@ -1,0 +1,129 @@
+import importlib.util
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "datasheet"
+
+
+@pytest.fixture(scope="module")
+def datasheet():
+    spec = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datasheet.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture
+def case(tmp_path):
+    shutil.copytree(CASE, tmp_path / "case")
+    return tmp_path / "case"
+
+
+def results_of(datasheet, folder):
+    run = datasheet.Run(folder / "run", folder / "ldo.toml")
+    return run, {result["name"]: result for result in datasheet.read_results(run, *datasheet.load_config(folder / "ldo.toml"))}
+
+
+def generate(folder, out):
+    command = [sys.executable, str(ROOT / "doc" / "datasheet.py"), "--run", str(folder / "run"),
+               "--config", str(folder / "ldo.toml"), "--core-run", str(folder / "run"),
+               "--core-config", str(folder / "ldo.toml"), "--out", str(out)]
+    return subprocess.run(command, capture_output=True, text=True, timeout=120)
+
+
+def test_known_rows(datasheet):
+    _, results = results_of(datasheet, CASE)
+    noise = results["noise"]
+    assert noise["worst"] == pytest.approx(31.62125)
+    assert (noise["where"], noise["limit"], noise["unit"]) == ("tt temp=27", "at most 80", "uVrms")
+    assert (noise["status"], noise["stretch"], noise["source"]) == ("met on the schematic", False, "extracted core")
+    assert results["noise_stretch"]["stretch"] and results["noise_stretch"]["status"].startswith("missed")
+    assert results["model_noise"]["worst"] is None and results["model_noise"]["status"] == "not measured"
+
+
+def test_table_lines(datasheet):
+    run, results = results_of(datasheet, CASE)
+    text = "\n".join(datasheet.results_lines(run, list(results.values())))
+    assert "     - 31.621 uVrms\n     - tt temp=27\n     - extracted core\n     - met\n" in text
+    assert "**missed** (stretch)" in text
+    assert "- model_noise: there is no [[bench]] named model yet" in text
+    assert "\n- noise_stretch" not in text
+
+
+def test_source_follows_the_worst_run(datasheet, case):
+    # the worst moves to the run whose cells are all schematics
+    values = case / "run" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("tt temp=-20,22.3606", "tt temp=-20,41.0"))
+    table = case / "run" / "spec" / "table.md"
+    table.write_text(table.read_text().replace("| 31.621 | uVrms | tt temp=27 |", "| 41 | uVrms | tt temp=-20 |"))
+    _, results = results_of(datasheet, case)
+    assert results["noise"]["source"] == "schematic"
+    assert results["noise"]["worst"] == 41.0
+
+
+def test_noise_plot_agrees_with_its_row(datasheet, tmp_path):
+    run, results = results_of(datasheet, CASE)
+    caption = datasheet.noise_plot(run, results["noise"], tmp_path / "noise.png")
+    assert "31.6 uVrms" in caption
+    assert "Run ``tt_temp_27`` of bench ``noise``" in caption
+    assert 0 < (tmp_path / "noise.png").stat().st_size < 100_000
+
+
+def test_spectrum_twice_too_high_fails(datasheet, case, tmp_path):
+    spectrum = case / "run" / "spec" / "noise" / "tt_temp_27" / "noise_spectrum.txt"
+    spectrum.write_text(spectrum.read_text().replace("1.0000000000e-07", "2.0000000000e-07"))
+    run, results = results_of(datasheet, case)
+    with pytest.raises(datasheet.DatasheetError, match="row's worst figure is 31.621"):
+        datasheet.noise_plot(run, results["noise"], tmp_path / "noise.png")
+    assert not (tmp_path / "noise.png").exists()
+
+
+def test_power_law_integration(datasheet):
+    import numpy as np
+
+    # 1/f noise of 1 uV/rtHz at 1 Hz: sqrt(1e-12 ln(1e4)) from 10 Hz to 100 kHz
+    frequency = np.logspace(1, 5, 9)
+    assert datasheet.integrated_noise(frequency, 1e-6 / np.sqrt(frequency)) == pytest.approx(3.0349e-6, rel=1e-4)
+
+
+def test_budget_from_the_model_bench(datasheet):
+    run = datasheet.Run(CASE / "run", CASE / "ldo.toml")
+    budget = datasheet.noise_budget(run)
+    text = "\n".join(datasheet.budget_lines(budget))
+    assert "   * - divider thermal\n     - 64 % (24 uVrms)" in text
+    assert "     - 5.13 %" in text
+
+
+def test_garbled_model_log_fails(datasheet, case):
+    log = case / "run" / "spec" / "model" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("model_uvrms = 30", "model_uvrms = nan?"))
+    with pytest.raises(datasheet.DatasheetError, match="no model_uvrms"):
+        datasheet.noise_budget(datasheet.Run(case / "run", case / "ldo.toml"))
+
+
+def test_missing_values_fail(case, tmp_path):
+    (case / "run" / "spec" / "values.csv").unlink()
+    result = generate(case, tmp_path)
+    assert result.returncode == 1
+    assert result.stderr.startswith("error: ") and "values.csv: no such file" in result.stderr
+    assert not (tmp_path / "datasheet_results.rst").exists()
+
+
+def test_garbled_table_fails(case, tmp_path):
+    table = case / "run" / "spec" / "table.md"
+    table.write_text(table.read_text().replace("| Worst |", "| Best |"))
+    result = generate(case, tmp_path)
+    assert result.returncode == 1 and "not the tool's header" in result.stderr
+
+
+def test_missing_plot_data_fails(case, tmp_path):
+    # the case holds no loop bench, so the first plot can't be drawn and nothing is written
+    result = generate(case, tmp_path)
+    assert result.returncode == 1
+    assert "row phase_margin has no measured figure" in result.stderr
+    assert not (tmp_path / "datasheet_results.rst").exists()
