@@ -50,7 +50,38 @@ null-sweep: all
 latch-offset: all
 	signoff sim records/ldo_records.toml latch_offset --corner tt,ss_cold,ff_hot --out build/records/latch_offset
 
-clean:
-	rm -rf build/rtl build/tests build/layout
+reference-direct: all
+	signoff sim records/ldo_records.toml reference_direct --corner tt,ss_cold,ff_hot --samples 0 --out build/records/reference_direct
 
-.PHONY: all check-logic layout layout-rules layout-picture crossings null-sweep latch-offset test clean
+# the model's offset and trim search over 10,000 seeded samples at each corner; results go to doc/trim_yield.rst
+trim-yield: all
+	signoff sim signoff/ldo.toml model --corner tt,ss_cold,ff_hot --out build/records/trim_yield
+
+# the kit's OpenROAD flow on the trim logic, then the logic benches on its routed netlist;
+# results go to doc/flow.rst
+FLOW_WORK = build/flow
+FLOW_RESULTS = $(FLOW_WORK)/orfs/results/ihp-sg13g2/trim_ctrl/base
+
+flow:
+	SIGNOFF_DIR=$(FLOW_WORK) python3 flow/trim_flow.py
+
+flow-sim: flow
+	python3 tests/logic/run_logic.py --out $(FLOW_WORK)/sim --netlist $(FLOW_RESULTS)/6_final.v \
+		$(FLOW_HOME)/platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v
+
+.PHONY: flow flow-sim
+
+# tables and plots of the datasheet from the last whole runs of both configurations
+datasheet:
+	python3 doc/datasheet.py --run build/signoff/ldo --core-run build/signoff/ldo_core --out doc
+
+.PHONY: datasheet
+
+# seeded transistor samples beside the model's prediction for the same draw; results go to doc/trim_yield.rst
+model-sample: all
+	signoff sim model/sample.toml model_sample --corner tt,ss_cold,ff_hot --out build/records/model_sample
+
+clean:
+	rm -rf build/rtl build/tests build/layout build/flow
+
+.PHONY: all check-logic layout layout-rules layout-picture crossings null-sweep latch-offset reference-direct trim-yield model-sample test clean
