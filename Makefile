@@ -50,6 +50,9 @@ null-sweep: all
 latch-offset: all
 	signoff sim records/ldo_records.toml latch_offset --corner tt,ss_cold,ff_hot --out build/records/latch_offset
 
+release-signs: all
+	signoff sim records/ldo_records.toml release_signs --corner tt,ss_cold,ff_hot --out build/records/release_signs
+
 reference-direct: all
 	signoff sim records/ldo_records.toml reference_direct --corner tt,ss_cold,ff_hot --samples 0 --out build/records/reference_direct
 
@@ -84,4 +87,4 @@ model-sample: all
 clean:
 	rm -rf build/rtl build/tests build/layout build/flow
 
-.PHONY: all check-logic layout layout-rules layout-picture crossings null-sweep latch-offset reference-direct trim-yield model-sample test clean
+.PHONY: all check-logic layout layout-rules layout-picture crossings null-sweep latch-offset release-signs reference-direct trim-yield model-sample test clean

@@ -78,5 +78,9 @@ meas tran code_bit1 find v(trim1) at=46u
 meas tran code_bit0 find v(trim0) at=46u
 let final_code = 32*(code_bit5 gt 0.5) + 16*(code_bit4 gt 0.5) + 8*(code_bit3 gt 0.5) + 4*(code_bit2 gt 0.5) + 2*(code_bit1 gt 0.5) + (code_bit0 gt 0.5)
 print final_code
+
+* last decision of the search: 1 cleared bit 0, 0 kept it
+let last_decision = 1 - (code_bit0 gt 0.5)
+print last_decision
 .endc
 .end

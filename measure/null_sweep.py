@@ -152,11 +152,18 @@ def figures(found, search_error_mv, sweep, held=None):
 
 
 def window(found, sweep, width=2):
-    """Codes still to sweep so that the least error has a swept code on each side."""
+    """Codes still to sweep so that the least error has a swept code on each side, and the
+    amplifier's share of the error (the divider's left out) changes sign within the sweep."""
     wanted = set(range(max(0, found - width), min(63, found + width) + 1))
     if sweep:
         least = min(sweep, key=lambda key: abs(sweep[key][0]))
         wanted |= {code for code in (least - 1, least + 1) if 0 <= code <= 63}
+        share = {code: error - divider for code, (error, divider) in sweep.items()}
+        if crossing(share) is None:
+            low, high = min(share), max(share)
+            side = low - 1 if abs(share[low]) < abs(share[high]) else high + 1
+            if 0 <= side <= 63:
+                wanted.add(side)
     return sorted(wanted - set(sweep))
 
 

@@ -952,9 +952,10 @@ def draw_prints(leaves):
     return "\n".join(f"print @{spice_name(path, model)}[delvto]" for path, nets, model, _ in leaves if path in chosen)
 
 
-def same_draw(first, second):
-    keys = [key for key in first if key.endswith("[delvto]")]
-    return bool(keys) and all(key in second and abs(first[key] - second[key]) <= 1e-9 for key in keys)
+def same_draw(sample, sweep):
+    """The few draws that a sweep deck printed equal those of the sample deck."""
+    keys = [key for key in sweep if key.endswith("[delvto]")]
+    return bool(keys) and all(key in sample and abs(sample[key] - sweep[key]) <= 1e-9 for key in keys)
 
 
 def sample_bench():

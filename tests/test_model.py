@@ -214,3 +214,11 @@ def test_bench_outside_signoff_fails(model, monkeypatch):
 def test_bad_spice_number_fails(model):
     with pytest.raises(model.ModelError):
         model.spice_number("ten")
+
+
+def test_same_draw_reads_the_sweep_devices_in_the_sample(model):
+    sample = {"@n.a[delvto]": 1e-3, "@n.b[delvto]": -2e-3, "@n.c[delvto]": 5e-4, "@n.a[gm]": 1e-5}
+    assert model.same_draw(sample, {"@n.a[delvto]": 1e-3, "@n.b[delvto]": -2e-3})
+    assert not model.same_draw(sample, {"@n.a[delvto]": 1.5e-3})
+    assert not model.same_draw(sample, {"@n.d[delvto]": 1e-3})
+    assert not model.same_draw(sample, {"@n.a[gm]": 1e-5})

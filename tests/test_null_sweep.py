@@ -40,6 +40,22 @@ def test_figures_compare_found_and_null_codes(sweep):
     assert values["step_mv"] == pytest.approx(1.8)
 
 
+def test_window_grows_until_the_amplifier_share_changes_sign(sweep):
+    # a divider share of 5 mV puts the amplifier's zero three codes from the null
+    errors = {code: ((30 - code) * 1.6 + 0.2, 5.0) for code in range(64)}
+    swept = {}
+    wanted = sweep.window(31, swept)
+    for _ in range(20):
+        swept.update({code: errors[code] for code in wanted})
+        wanted = sweep.window(31, swept)
+        if not wanted:
+            break
+    share = {code: error - divider for code, (error, divider) in swept.items()}
+    assert sweep.crossing(share) is not None
+    assert sweep.null_code(swept) == 30
+    assert min(swept) == 27
+
+
 def test_window_grows_until_the_null_has_swept_codes_on_both_sides(sweep):
     errors = linear(40)
     swept = {}
