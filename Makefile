@@ -33,7 +33,7 @@ layout-picture: build/layout/ldo_core.gds
 test: check-logic layout-rules
 	python3 -m pytest -q tests
 
-# shortest benches at the crossings of the ranges, outside CI; results go to doc/crossings.rst
+# shortest benches at the crossings of the ranges, outside CI; results are recorded in Crossings of the ranges
 CROSSING_CORNERS = ff_low_supply,ss_high_supply,ss_fast_passives,ff_slow_passives
 CROSSING_BENCHES = dc trim_dac startup loop
 
@@ -43,7 +43,7 @@ crossings: all
 		--at temp=-20,85 --samples 0 --out build/crossings > build/crossings.log 2>&1; \
 		status=$$?; cat build/crossings.log; exit $$status
 
-# records too long for the sign-off run; results go to doc/trim.rst
+# records too long for the sign-off run; results are recorded in Offset trim
 null-sweep: all
 	signoff sim records/ldo_records.toml null_sweep --corner tt,ss_cold,ff_hot --out build/records/null_sweep
 
@@ -56,12 +56,12 @@ release-signs: all
 reference-direct: all
 	signoff sim records/ldo_records.toml reference_direct --corner tt,ss_cold,ff_hot --samples 0 --out build/records/reference_direct
 
-# the model's offset and trim search over 10,000 seeded samples at each corner; results go to doc/trim_yield.rst
+# the model's offset and trim search over 10,000 seeded samples at each corner; results are recorded in Model of offset, trim residue and noise
 trim-yield: all
 	signoff sim signoff/ldo.toml model --corner tt,ss_cold,ff_hot --out build/records/trim_yield
 
 # the kit's OpenROAD flow on the trim logic, then the logic benches on its routed netlist;
-# results go to doc/flow.rst
+# results are recorded in Trim logic flow
 FLOW_WORK = build/flow
 FLOW_RESULTS = $(FLOW_WORK)/orfs/results/ihp-sg13g2/trim_ctrl/base
 
@@ -80,7 +80,7 @@ datasheet:
 
 .PHONY: datasheet
 
-# seeded transistor samples beside the model's prediction for the same draw; results go to doc/trim_yield.rst
+# seeded transistor samples beside the model's prediction for the same draw; results are recorded in Model of offset, trim residue and noise
 model-sample: all
 	signoff sim model/sample.toml model_sample --corner tt,ss_cold,ff_hot --out build/records/model_sample
 

@@ -211,9 +211,38 @@ def expand(text, base, folder, seen=()):
     return re.sub(r'(?im)^(\.model\s.*sim_args\s*=\s*\[\s*")(/[^"]+)', link, text)
 
 
+def header_names(header_text):
+    """Names that the sign-off header sets with .param (the corner's vdd and dvdd, and any --at value)."""
+    names = set()
+    for line in re.findall(r"(?im)^\s*\.param\s+(.*)$", header_text):
+        names.update(name.lower() for name in re.findall(r"(\w+)\s*=", line))
+    return names
+
+
+def defer_to_header(body, names):
+    """The deck's own .param defaults, less those that the header sets.
+
+    ngspice keeps the last definition of a parameter, and the header is included ahead of the
+    deck, so a default left in the deck would stand in place of the corner's value.
+    """
+    lines = []
+    for line in body.split("\n"):
+        match = re.match(r"(?i)^\s*\.param\s+(.*)$", line)
+        if match and names & {name.lower() for name in re.findall(r"(\w+)\s*=", match[1])}:
+            pairs = re.findall(r"(\w+)\s*=\s*([^\s={}]+)", match[1])
+            if " ".join(f"{name}={value}" for name, value in pairs) != re.sub(r"\s*=\s*", "=", match[1].strip()):
+                raise MeasureError(f"the line '{line}' sets a header parameter beside values that are not plain")
+            kept = [f"{name}={value}" for name, value in pairs if name.lower() not in names]
+            if not kept:
+                continue
+            line = ".param " + " ".join(kept)
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def compose(deck, folder, header, netlist, pdk, codes=None):
     title, body = deck.read_text().split("\n", 1)
-    body = expand(body, deck.parent, folder)
+    body = defer_to_header(expand(body, deck.parent, folder), header_names(pathlib.Path(header).read_text()))
     if codes is not None:
         count = len(re.findall(r"(?m)^foreach code [\d ]+$", body))
         if count != 1:

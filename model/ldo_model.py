@@ -27,7 +27,7 @@ SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Tim
 MOS_PARAMETERS = ["ids", "gm", "gmb", "gds", "cdd", "cgg", "css", "cgsol", "cgdol", "cjd", "cjs"]
 MISMATCH_PARAMETERS = ["delvto", "factuo"]
 
-# the node of each loop equation in doc/loop.rst, as named in ldo_analog
+# the node of each loop equation in Regulator loop, as named in ldo_analog
 LOOP_NODES = {"o1": "da", "cg": "xcore.cg", "fv": "xcore.gfv", "d2": "xcore.d2", "gf": "xpass.gf",
               "pg": "pg", "s": "xpass.srs", "o": "vout", "fb": "fb"}
 
@@ -369,7 +369,7 @@ class OperatingPoint:
 
 
 def loop_parameters(op):
-    """The values of the loop equations in doc/loop.rst."""
+    """The values of the loop equations in Regulator loop."""
     n = LOOP_NODES
     explicit = {(n["cg"], n["o"]), (n["o1"], n["fv"]), (n["pg"], n["o"]), (n["o"], n["s"]), (n["o"], n["fb"])}
     p = {}
@@ -412,7 +412,7 @@ def loop_parameters(op):
     return p
 
 
-# loop equations of doc/loop.rst
+# loop equations of Regulator loop
 
 EQUATION_NODES = ["o1", "cg", "fv", "d2", "gf", "pg", "s", "o", "fb"]
 

@@ -177,3 +177,19 @@ def test_search_current_without_a_zero_fails(sweep):
     errors = linear(29)
     with pytest.raises(sweep.MeasureError, match="no zero"):
         sweep.figures(30, 0.0, errors, {code: 5.0 + code for code in range(27, 34)})
+
+
+def test_the_header_sets_the_corner_values_over_the_deck_defaults(sweep):
+    names = sweep.header_names("* ss_cold\n.temp -20\n.param vdd=1.5\n.param dvdd=1.08\n")
+    assert names == {"vdd", "dvdd"}
+    body = "vin vin 0 {vdd}\n.param vdd=1.8 dvdd=1.2 iload=1m code=0\n.param ns_a=0\n"
+    assert sweep.defer_to_header(body, names) == "vin vin 0 {vdd}\n.param iload=1m code=0\n.param ns_a=0\n"
+
+
+def test_a_deck_default_line_of_header_names_alone_goes(sweep):
+    assert sweep.defer_to_header(".param vdd=1.8 dvdd=1.2\nr1 a b 1k", {"vdd", "dvdd"}) == "r1 a b 1k"
+
+
+def test_an_expression_beside_a_header_name_fails(sweep):
+    with pytest.raises(sweep.MeasureError):
+        sweep.defer_to_header(".param vdd=1.8 half={vdd / 2}", {"vdd"})
