@@ -13,6 +13,7 @@ enable: whole regulator from EN, trim search in the loop
 .include ../cells/ldo_pass.sp
 .include ../cells/ldo_divider.sp
 .include ../cells/ldo_latch.sp
+.include ../cells/ldo_equalise.sp
 .include ../cells/ldo_discharge.sp
 * every node gets 1 gohm to ground, so nodes that float while the regulator is off still converge
 .option rshunt=1e9

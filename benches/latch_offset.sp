@@ -32,9 +32,7 @@ cdec dec 0 5f
 
 .control
 save v(da) v(db) v(dec) v(strobe)
-* at most 2 ns a step, so that each release and regeneration (15 to 26 ns after the strobe) is
-* resolved; with the default 10 ns, 5 of 16 corner samples stopped there with 'timestep too small'
-tran 10n 402u 0 2n
+tran 10n 402u
 linearize v(da) v(db) v(dec) v(strobe)
 set wr_singlescale
 set wr_vecnames

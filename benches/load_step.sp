@@ -11,6 +11,7 @@ load_step: 0.1 to 10 mA in 1 us with 100 pF, released state
 .include ../cells/ldo_pass.sp
 .include ../cells/ldo_divider.sp
 .include ../cells/ldo_latch.sp
+.include ../cells/ldo_equalise.sp
 .include ../cells/ldo_discharge.sp
 * 1 Tohm from every node: 1 Gohm held the gate behind the 2 Mohm string of the second stage 14 mV low
 .option rshunt=1e12

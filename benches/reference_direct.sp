@@ -10,6 +10,7 @@ reference_direct: output and noise through the input switches against the refere
 .include ../cells/ldo_pass.sp
 .include ../cells/ldo_divider.sp
 .include ../cells/ldo_latch.sp
+.include ../cells/ldo_equalise.sp
 .include ../cells/ldo_discharge.sp
 * 1 Tohm from every node, as in the noise bench
 .option rshunt=1e12
@@ -39,6 +40,7 @@ xcore vin 0 ibc inp inn vout da db pg eq_v eq_vb preset_vb half_v half_vb
 xpass vin 0 pg da vout ibp en_v run_v bok_v ready_v ready_vb ldo_pass
 xdivider vout fb 0 ldo_divider
 xlatch vin 0 da db strobe_v strobe_vb dec_v ldo_latch
+xequalise vin 0 da db eq_v eq_vb ldo_equalise
 xdischarge vout 0 dvdd high ldo_discharge
 xwfb fb 0 cparasitic c=10f
 xwout vout 0 cparasitic c=200f

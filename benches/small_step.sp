@@ -11,6 +11,7 @@ small_step: a 0.5 mA step at 10 mA with no load capacitance must settle
 .include ../cells/ldo_pass.sp
 .include ../cells/ldo_divider.sp
 .include ../cells/ldo_latch.sp
+.include ../cells/ldo_equalise.sp
 .include ../cells/ldo_discharge.sp
 * 1 Tohm from every node: 1 Gohm held the gate behind the 2 Mohm string of the second stage 14 mV low
 .option rshunt=1e12

@@ -13,6 +13,7 @@ vin_drop: VIN drops to 0 and returns with EN and DVDD high and the clock stopped
 .include ../cells/ldo_pass.sp
 .include ../cells/ldo_divider.sp
 .include ../cells/ldo_latch.sp
+.include ../cells/ldo_equalise.sp
 .include ../cells/ldo_discharge.sp
 * every node gets 1 gohm to ground, so nodes that float while VIN is away still converge
 .option rshunt=1e9

@@ -27,6 +27,7 @@ xcore VIN VSS ibc inp inn VOUT da db pg eq_v eq_vb preset_vb half_v half_vb
 xpass VIN VSS pg da VOUT ibp en_v run_v bok_v ready_v ready_vb ldo_pass
 xdivider VOUT fb VSS ldo_divider
 xlatch VIN VSS da db strobe_v strobe_vb dec_v ldo_latch
+xequalise VIN VSS da db eq_v eq_vb ldo_equalise
 xdischarge VOUT VSS DVDD RUN_D ldo_discharge
 
 xwfb fb VSS cparasitic c=10f

@@ -53,8 +53,10 @@ xmha DA HALF_VB sh VIN sg13_hv_pmos w=0.5u l=0.45u
 xmhb DB HALF_V sh VIN sg13_hv_pmos w=0.5u l=0.45u
 
 * equalise and preset
-* both halves, since drains A and B sit near one vgs and neither device alone is on at ss and -20 C
-xmeqn DA EQ_V DB VSS sg13_hv_nmos w=10u l=0.45u $ transmission gate, settles 1.5 pF within the half cycle at ss, 1.5 V
+* Drains A and B sit near one vgs, where at ss, -20 C and VIN 1.5 V neither half of this gate is on
+* (about 0.5 Mohm with both drains at 0.75 V); it pulls o1 in from far off, and the bootstrapped
+* switch of ldo_equalise holds the drains together near their level.
+xmeqn DA EQ_V DB VSS sg13_hv_nmos w=10u l=0.45u $ transmission gate, brings 1.5 pF in from the rail within the half cycle at ss, 1.5 V
 xmeqp DA EQ_VB DB VIN sg13_hv_pmos w=10u l=0.4u
 xmpre DA PRESET_VB VIN VIN sg13_hv_pmos w=2u l=0.45u $ lifts o1 to the pass-off side before release
 

@@ -45,6 +45,9 @@ Logic frozen in a hand run
 Equaliser off at ss and -20 C
    Drains A and B sit near one NMOS gate-source voltage, so the NMOS equalising switch had about 0.75 V of drive at VIN 1.5 V and did not reset o1 between bits; the search ended 35 mV off. Fix: a transmission gate of 10 um devices.
 
+Equaliser open near the drain level at ss, -20 C and VIN 1.5 V
+   The transmission gate of the previous entry pulls o1 in from the rail, but with both drains near 0.75 V its NMOS has 0.75 V of gate drive and its PMOS 0.75 V of source-gate voltage, about 0.5 Mohm in all (tt at 1.5 V: 23 kohm; ss at -20 C and 1.7 V: 4 kohm). Each equalising half cycle then let o1 run on with the net current: in the first bit o1 came up from 0.15 V, passed drain B and was 82 mV above it when the integration began, so the first decision cleared the top bit in every sample and the search ended at code 30 or 31. `signoff sim records/ldo_records.toml null_sweep --corner ss_cold --at vdd=1.5 --samples 4` found codes 31, 30, 31 and 31 against null codes 31, 31, 33 and 36 (sample 4 9.33 mV), while the search state's own null was at 35.7 in sample 4; at VIN 1.8 V the same sample found 35. The sign-off rows of the trim are at VIN 1.8 V and did not see it; the release bench on seeded samples at the corner's own supply did. Fix: a bootstrapped NMOS switch from drain A to drain B (ldo_equalise), whose gate rides one VIN above drain B while EQ is high. Alone, with 200 nA of net current into o1, it left 0.17 mV between the drains at the end of the half cycle at ss, -20 C and 1.5 V, where the gate alone left 108 mV.
+
 Slow release
    After run, the 2.5 uA pg sink slewed the pass gate and its Miller capacitor at 0.2 V/us, so VOUT reached its window only at 33 us. Fix: an 8 uA sink on pg while run is high and READY low.
 
