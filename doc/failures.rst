@@ -104,3 +104,6 @@ Latch offset from kickback into drain B
 
 Latch input range
    No single input pair works from 0.5 to 0.9 V at ss and -20 C with 1.5 V. Fix: an NMOS StrongARM with a weak PMOS pair folded in.
+
+Latch inputs enlarged to 200 and 256 um2 (not kept)
+   The latch's offset (1.9 mV sigma at tt with 6/3 and 6/6 um inputs) is over the 0.8 mV that the output-error budget allows. With 20/10 um NMOS and 16/16 um PMOS inputs, a copy of the project ran `signoff sim records/ldo_records.toml latch_offset --corner tt`: 1.60, 5.26, -1.58 and -0.73 mV on seeds 2, 3, 6 and 7, the other four void. Seed 3 doubled, which the input pairs' thresholds alone cannot explain (their share falls by 3.5 times with the area); which devices set the rest was not run. The larger gates would have cut the search gain from about 12 to about 7. Not kept; the row stays open.

@@ -1,7 +1,7 @@
 Offset trim
 ===========
 
-At every enable the pass device is held off, both amplifier inputs sit on the reference through their input switches, and the successive-approximation search in the trim logic sets the six-bit steering DAC from the decisions of the StrongARM latch on drains A and B. Each bit equalises the drains for half a cycle, sets the trial bit, lets o1 integrate for one cycle and strobes the latch. The half-step cell then adds half an LSB towards the higher code. What the search cannot see is the divider, the latch's own offset referred back through the search gain, and whatever moves between the search state and regulation.
+At every enable the pass device is held off, both amplifier inputs sit on the reference through their input switches, and the successive-approximation search in the trim logic sets the six-bit steering DAC from the decisions of the StrongARM latch on drains A and B. Each bit equalises the drains for half a cycle (a transmission gate in the core, and a bootstrapped switch beside it that holds them together near their level), sets the trial bit, lets o1 integrate for one cycle and strobes the latch. The half-step cell then adds half an LSB towards the higher code. What the search cannot see is the divider, the latch's own offset referred back through the search gain, and whatever moves between the search state and regulation.
 
 Search gain
 -----------
@@ -84,6 +84,47 @@ The null_sweep bench of records/ldo_records.toml was run through `signoff sim` a
 
 The mean is 0.65 mV and the sigma 1.0 mV, so the 3-sigma band is -2.3 to +3.7 mV. ss_cold and ff_hot have not been run.
 
+Search at VIN 1.5 V
+-------------------
+
+The trim rows of the sign-off run are at VIN 1.8 V. On seeded samples at the corner's own supply (records/ldo_records.toml, release_signs), ss_cold at VIN 1.5 V ended every search at code 30 or 31, and sample 4 was 9.3 mV off. The equalising transmission gate is about 0.5 Mohm with both drains near 0.75 V at ss, -20 C and 1.5 V, so o1 ran on through each equalising half cycle and began the first integration 82 mV above drain B (Design failures, Equaliser open near the drain level). The null-code sweep at that supply, `signoff sim records/ldo_records.toml null_sweep --corner ss_cold --at vdd=1.5 --samples 4`, before and after the bootstrapped switch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+   * - Null code
+     - 31
+     - 31
+     - 33
+     - 36
+   * - Code found, gate alone
+     - 31
+     - 30
+     - 31
+     - 31
+   * - Output error, gate alone (mV)
+     - 1.25
+     - 0.92
+     - 3.45
+     - 9.33
+   * - Code found, with the bootstrapped switch
+     - 32
+     - 30
+     - 32
+     - 35
+   * - Output error, with the bootstrapped switch (mV)
+     - -0.81
+     - 0.91
+     - 1.48
+     - 2.20
+
+In both runs the search state's own null (the code where the net current into o1 changes sign) was at 31.5, 30.0, 32.3 and 35.7, so the analog side saw the offset and the decisions did not. With the switch the rows trim_finds_null (every code within one of its null) and output_error_3sigma (4.8 mV) are met at 1.5 V.
+
 Trim DAC
 --------
 
@@ -92,4 +133,26 @@ The trim_dac bench sets codes 0, 1, 31, 32 and 63 and the half-step state in the
 Latch offset
 ------------
 
-`make latch-offset` drives the latch alone with drains A and B through their search-state impedances and ramps the difference slowly in both directions. With 6/3 um NMOS and 6/6 um PMOS inputs it gave -0.50, 2.61, -1.10, -0.36, -3.00, 0.83 and 1.87 mV on seeds 2 to 8 at tt (1.9 mV sigma, hysteresis under 0.25 mV). Seed 1 stops with 'timestep too small' at the strobe node. The budget asks for about 0.8 mV at the measured search gain, so this term is listed as open.
+`make latch-offset` drives the latch alone with drains A and B through their search-state impedances and ramps the difference slowly in both directions. With 6/3 um NMOS and 6/6 um PMOS inputs it gave, on seeds 1 to 8 ('void' where the run stopped):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offsets (mV)
+     - Sigma of the measured values (mV)
+   * - tt
+     - void, -0.50, 2.61, -1.10, -0.36, -3.00, 0.83, 1.87
+     - 1.9 (7 values)
+   * - ss_cold
+     - -0.71, -0.62, void, void, -0.59, -1.39, 3.70, -1.76
+     - 2.0 (6 values)
+   * - ff_hot
+     - -0.24, -0.76, 3.48, -3.97, void, -7.25, void, void
+     - 4.1 (5 values)
+
+The tt values are from the first run of the record; ss_cold and ff_hot are from `signoff sim records/ldo_records.toml latch_offset --corner ss_cold,ff_hot` on 2026-12-24 with the same deck. Hysteresis stayed under 0.26 mV. The budget asks for about 0.8 mV at the measured search gain, so the row latch_offset is missed at every corner, and with 6 of 24 runs void it is not measured either.
+
+The void runs stop with 'timestep too small' at the strobe node 20 to 50 ns after a rising strobe edge, where the precharge is released and the latch regenerates. A 20 fF load on the strobe, the level shifter's own output stage in place of the ideal strobe source, the deck without its 1 Gohm node shunts, and a 2 ns step limit each moved the stop to another cycle or another sample without removing it (8 of 24 runs void with the step limit), and none of them is kept.
+
+Larger inputs were tried once more: 20/10 um NMOS and 16/16 um PMOS (200 and 256 um2, which would put about 1.9 pF more on o1 and cut the search gain from about 12 to about 7) gave 1.60, 5.26, -1.58 and -0.73 mV on seeds 2, 3, 6 and 7 at tt, with seeds 1, 4, 5 and 8 void. Seed 3 went from 2.61 to 5.26 mV, which the input pairs' thresholds alone cannot explain; which devices set the rest was not run. The larger devices were not kept. The row stays in signoff/pending with its best figure.

@@ -36,6 +36,7 @@ The core (error amplifier with its trim DAC, second stage, Ca and Cm) is drawn b
 | ldo_divider | six equal rppd units, RF1 = 120 kohm and RF2 = 60 kohm, CF1 = 0.1 pF |
 | ldo_switch | matched input switches, soft-start ramp and its bypass |
 | ldo_latch | StrongARM latch on drains A and B, with an SR output stage |
+| ldo_equalise | bootstrapped switch that holds drains A and B together while the search equalises them |
 | ldo_shift | 14 DVDD-to-VIN shifters that fall to the safe state without DVDD, 2 VIN-to-DVDD shifters |
 | ldo_discharge | pull-down on VOUT driven from DVDD while run is low |
 | rtl/trim_ctrl.sv | sequencer and successive-approximation search, run in ngspice through d_cosim and Icarus |
@@ -101,7 +102,7 @@ The tests (the logic's self-checking bench in Icarus, the layout rule script on 
 
 CI runs `.ci/run`, which installs what it uses, builds with make (the trim logic and the core's GDS), runs `make test`, then `signoff run signoff/ldo_core.toml` and `signoff run signoff/ldo.toml`, and prints signoff/pending. The project needs the sign-off command `signoff`; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. .ci/run prints the time of the whole run on its last line: 2108 s on a clean clone with 8 cores on 2026-12-24 (ldo_core SIGNOFF PASS, ldo SIGNOFF OPEN), over the 30-minute aim. The enable bench, 34 transient runs of about 2.5 minutes with the logic in d_cosim, takes the largest share.
 
-Records too long for the sign-off run are make targets: `make null-sweep` (trim search against the DC null code on the fixed-seed samples), `make latch-offset` and `make crossings` (the shortest benches at the crossings of the ranges). Their results are in the Offset trim and Crossings of the ranges sections under doc/.
+Records too long for the sign-off run are make targets, each with its own run folder under build/records/: `make null-sweep` (the trim search against the DC null code on the fixed-seed samples), `make latch-offset` (the search latch alone), `make release-signs` (the release on seeded samples, with the last decision of the search and the output error at the corner's own supply), `make reference-direct` (the input switches against the reference tied straight to the amplifier), `make trim-yield` (the model's offset and search over 10,000 seeded samples at each corner), `make model-sample` (seeded transistor samples beside the model's prediction), `make flow` and `make flow-sim` (the trim logic through the kit's OpenROAD flow, and the logic bench on its routed netlist) and `make crossings` (the shortest benches at the crossings of the ranges). `make datasheet` writes the datasheet's results table and plots from the run folders of the sign-off run. The results are recorded in the documents Offset trim, Model of offset, trim residue and noise, Trim logic flow and Crossings of the ranges under doc/.
 
 ## Files
 
@@ -111,8 +112,10 @@ Records too long for the sign-off run are make targets: `make null-sweep` (trim 
 | layout/ | ldo_core.py (the drawn core), rule_check.py (LU.b and the wide-line spacing rules, measured on the GDS) and plot.py (doc/layout.png) |
 | rtl/ | trim_ctrl.sv |
 | benches/ | ngspice decks, one for each bench; released_state.py writes the operating-point seed and check includes |
-| measure/ | numpy scripts that read what a deck wrote: loop_margin.py, settle_time.py, latch_offset.py, and null_sweep.py (a command bench) |
+| measure/ | numpy scripts that read what a deck wrote: loop_margin.py, settle_time.py, latch_offset.py, switch_noise.py, with their shared error-and-exit helper in shared.py, and null_sweep.py (a command bench) |
 | tests/ | pytest tests of the scripts, the logic bench, test inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the two configurations (ldo, ldo_core), the locked rows and the pending list |
 | records/, crossings/ | configurations of the records and of the crossings, run by make outside CI |
-| doc/ | design review, design failures, regulator loop (with loop_model.py), offset trim, crossings, the layout picture |
+| model/ | ldo_model.py (offset, trim residue and noise from block simulations), its decks and the configuration of model-sample |
+| flow/ | the trim logic's OpenROAD configuration, constraints and the script that runs the flow and reads its reports |
+| doc/ | datasheet (with datasheet.py, which writes its results table and plots), design review, design failures, regulator loop (with loop_model.py), offset trim, model of offset, trim residue and noise, trim logic flow, crossings, the layout picture |
