@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Release with o1 low puts VIN on the load: VOUT passes 1.32 V within about 13 ns at ff_hot, 0.1 mA.
      - serious
      - A preset cycle lifts o1 to the pass-off side before run; the reference ramps from 0 V; the SRE is enabled only at READY.
-     - row release_overshoot (enable, 0.1 mA, 0 and 100 pF, every corner), missed at ss_cold with 134 mV (open). The sign of the last decision is set by each sample's offset and not forced by the bench.
+     - row release_overshoot (enable, 0.1 mA, 0 and 100 pF, every corner, nominal devices). The bench does not force the sign of the last decision, so the record release_overshoot_samples (`make release-signs`, records/ldo_records.toml, 2026-12-25) runs the enable deck on seeded samples, which print their last decision: four samples at each corner, 0 and 100 pF, 0.1 mA, gave a last decision of 0 in sample 4 at tt (code 35) and at ss_cold (code 35) and 1 in the others, and 1 in all four at ff_hot; a second draw at ff_hot (`--seed 2`) gave 0 in its third sample (code 29). The overshoot was 1.4 to 25.8 mV over the 24 runs of the first draw and 15.6 to 25.9 mV over the 8 of the second, at most 60. At each corner and load the samples whose last decision was 0 lay within the range of the others or at most 0.14 mV above it.
    * - 3
      - Capacitance at fb turns the CF1 lead into a lag.
      - serious
@@ -121,7 +121,7 @@ The first landing was reviewed from one clean-clone run of the sign-off, the run
      - The trim hardly trimmed: on the same seeds 9 of 23 samples ended worse than untrimmed.
      - serious
      - Sample k of the dc deck and sample k of the enable deck do not draw the same mismatch, because the enable deck instantiates the logic's standard cells first, so that comparison set different samples side by side. The causes read from the cells were mended: the divider is six equal 1.5 x 173 um units (0.77 mV sigma at the output from the kit's terms, was 2.4), the feedforward sink's gate is switched off o1 while the pass is held off (search gain about 12, was 3.4), the latch inputs are 6/3 and 6/6 um (1.9 mV sigma at tt), and every DAC weight is built from one finger (half step 0.46 LSB at tt).
-     - record null_sweep (make null-sweep): at tt every sample ends within one code of its null, output error after trim -1.59 to 1.55 mV; records trim_finds_null and output_error_3sigma; locked row output_error; row trim_range and trim_lsb; record latch_offset (pending). The sweep at ss_cold and ff_hot is pending.
+     - record null_sweep (make null-sweep, 2026-12-25, tt, ss_cold and ff_hot, 8 seeds each): 23 of 24 searches end within one code of their null, seed 8 at tt two codes low (trim_finds_null missed there, pending); output error after trim -2.05 to 2.90 mV, 3-sigma band within -3.14 to 4.70 mV (output_error_3sigma met); locked row output_error; rows trim_range and trim_lsb; record latch_offset (missed, pending).
    * - R3
      - After release at ss_cold with 100 pF VOUT peaked at 1.333 V. VOUT rose to 159 mV while EN was low during the supply ramp, and to 382 mV while VIN returned after a drop.
      - serious
@@ -152,3 +152,34 @@ The first landing was reviewed from one clean-clone run of the sign-off, the run
      - minor
      - Made true: the ramp resistor is 250 kohm; INP passes two switches in regulation and INN one; Cs is 6 pF; the enable deck ends at 50 us; the feedforward sink carries 32 to 42 uA; xmf1's gate, not xc1, set the search gain, and it is now switched off o1 during the search; xm14 and xmfv carry 1.9 and 0.6 uA at ss and -20 C; the AC-boost string is 2.4 Mohm. The divider's comment now gives its own figures. The loop equations and their comparison with the loop bench are in Regulator loop.
      - reading; Regulator loop, the table of equations against the loop bench.
+
+Findings of the later records
+-----------------------------
+
+The records outside the sign-off run (Offset trim) were run at every corner on 2026-12-25, and their per-sample figures were read beside each other. Each finding below was mended at its cause or is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - At ss_cold and VIN 1.5 V every search ended at code 30 or 31 (9.3 mV off in one sample). The trim rows of the sign-off run are at VIN 1.8 V and did not see it.
+     - serious
+     - The equalising transmission gate is about 0.5 Mohm with both drains near 0.75 V at ss, -20 C and 1.5 V. A bootstrapped NMOS switch (ldo_equalise) now holds the drains together (Design failures, Equaliser open near the drain level).
+     - record trimmed_error_corner_supply (release_signs, 0.26 to 2.20 mV over tt, ss_cold at 1.5 V and ff_hot at 2.0 V); the null sweep at ss_cold and 1.5 V (Offset trim, Search at VIN 1.5 V).
+   * - F2
+     - The null sweep's decks set vdd and dvdd after the sign-off header, so the corner sweeps ran with DVDD 1.2 V and ignored --at.
+     - moderate
+     - The sweep leaves to the header every parameter that the header sets, and fails on a deck line that mixes such a parameter with an expression.
+     - tests of measure/null_sweep.py; the sweep at VIN 1.5 V, whose decks carry the corner's values.
+   * - F3
+     - The latch offset record is void in 6 of 24 runs ('timestep too small' at the strobe node as the latch regenerates), and the measured values are over the 0.8 mV budget at every corner (1.9, 2.0 and 4.1 mV sigma).
+     - moderate
+     - Not mended. A strobe load, the shifter's own output stage, no node shunts and a 2 ns step limit each moved the stop elsewhere; larger inputs (200 and 256 um2) did not lower the offset (Design failures).
+     - record latch_offset, pending; its effect shows in trim_finds_null (seed 8 at tt two codes low) and in the model's trim yield.
+

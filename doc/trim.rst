@@ -49,12 +49,13 @@ Null-code sweep
 
 `make null-sweep` runs records/ldo_records.toml. For each fixed-seed sample it runs the enable sequence with the logic in d_cosim and reports the final code and the output after release, then sets every code in the released state by DC and reports the output error, the null code and the code found. Mismatch is drawn per device in the order of the flattened netlist, so sample k of a deck with the logic's standard cells ahead of the analog part and sample k of a deck without them draw different mismatch. The sweep's DC deck therefore instantiates a copy of the logic's cells with their XSPICE devices removed, and all three decks print the draw of three devices, which must agree. The same holds for the sign-off benches: sample k of the dc bench (untrimmed_error) and sample k of the enable bench (output_error) are different samples.
 
-The null_sweep bench of records/ldo_records.toml was run through `signoff sim` at tt on the extracted core, seeds 1 to 8. Seeds 1 and 2 stopped in the DC sweep with an ngspice error and were rerun by hand with the same environment and decks:
+`signoff sim records/ldo_records.toml null_sweep --corner tt,ss_cold,ff_hot` (`make null-sweep`) ran on 2026-12-25 with the extracted core and the bootstrapped equalising switch, seeds 1 to 8, VIN 1.8 V, 1 mA, and the corner's own DVDD. Each cell gives the code found, the null code and the output error after trim in mV; the search-state null is the code at which the net current into o1 changes sign in the search state.
 
 .. list-table::
    :header-rows: 1
 
-   * - Seed
+   * - Corner
+     - Seed
      - 1
      - 2
      - 3
@@ -63,26 +64,100 @@ The null_sweep bench of records/ldo_records.toml was run through `signoff sim` a
      - 6
      - 7
      - 8
-   * - Found code less null code
-     - 1
-     - 1
-     - 1
-     - 0
-     - 0
-     - 0
-     - 1
-     - 1
-   * - Output error after trim (mV)
+   * - tt
+     - found / null
+     - 32 / 31
+     - 30 / 31
+     - 32 / 33
+     - 35 / 35
+     - 32 / 32
+     - 32 / 32
+     - 33 / 34
+     - 32 / 34
+   * - 
+     - error (mV)
      - -1.59
      - 1.16
-     - 1.41
+     - 1.42
      - 0.26
      - 0.76
      - 0.65
      - 1.55
-     - 1.03
+     - 2.87
+   * - 
+     - search-state null
+     - 31.49
+     - 30.18
+     - 32.30
+     - 35.22
+     - 31.97
+     - 32.14
+     - 33.97
+     - 33.33
+   * - ss_cold
+     - found / null
+     - 32 / 31
+     - 30 / 31
+     - 32 / 33
+     - 35 / 36
+     - 32 / 33
+     - 32 / 33
+     - 34 / 34
+     - 33 / 34
+   * - 
+     - error (mV)
+     - -0.42
+     - 1.30
+     - 1.95
+     - 2.15
+     - 2.11
+     - 1.90
+     - 1.07
+     - 2.90
+   * - 
+     - search-state null
+     - 31.48
+     - 30.02
+     - 32.25
+     - 35.61
+     - 31.93
+     - 32.22
+     - 34.29
+     - 33.59
+   * - ff_hot
+     - found / null
+     - 32 / 31
+     - 30 / 31
+     - 32 / 33
+     - 34 / 35
+     - 32 / 32
+     - 32 / 32
+     - 33 / 33
+     - 32 / 33
+   * - 
+     - error (mV)
+     - -2.05
+     - 1.29
+     - 1.16
+     - 1.15
+     - 0.52
+     - 0.21
+     - 0.77
+     - 2.34
+   * - 
+     - search-state null
+     - 31.49
+     - 30.37
+     - 32.28
+     - 34.74
+     - 32.01
+     - 32.05
+     - 33.60
+     - 33.04
 
-The mean is 0.65 mV and the sigma 1.0 mV, so the 3-sigma band is -2.3 to +3.7 mV. ss_cold and ff_hot have not been run.
+23 of the 24 searches ended within one code of the null code. Seed 8 at tt ended two codes low (32 against 34, 2.87 mV): its search-state null was 33.33, so code 33 left o1 only a third of a code from balance, and the latch's own offset decided it the wrong way; the row trim_finds_null is missed there and listed in signoff/pending with the latch offset. The search-state null lies 0.35 to 0.50 code above the regulation null in every sample, the systematic shift of the output-error budget. Mean and 3-sigma band of the output error after trim: tt 0.88 mV, -2.93 to 4.70; ss_cold 1.62 mV, -1.37 to 4.60; ff_hot 0.67 mV, -3.14 to 4.48, so output_error_3sigma is met at every corner.
+
+The first runs of the sweep at ss_cold and ff_hot took VIN 1.8 V and DVDD 1.2 V from the decks' own defaults in place of the corner's DVDD, since the decks' parameter lines came after the header (Design review, Findings of the later records); the sweep now leaves to the header every parameter that it sets.
 
 Search at VIN 1.5 V
 -------------------
