@@ -122,6 +122,21 @@ When EN falls the logic is reset asynchronously and the VIN-domain hold-off acts
 
 .. include:: datasheet_results.rst
 
+Records outside the sign-off run
+--------------------------------
+
+These figures come from records that take too long for the sign-off run; each is described in Offset trim or in Model of offset, trim residue and noise.
+
+- Output error after the trim at the corner's own supply (VIN 1.5 V at ss_cold, 2.0 V at ff_hot), 0.1 mA, four seeded samples at each corner: 0.26 to 2.20 mV, at most 8 (`make release-signs`, 2026-12-25).
+- Trim search against the DC null code, eight fixed-seed samples at each of tt, ss_cold and ff_hot, VIN 1.8 V, 1 mA: 23 of 24 within one code of the null, one two codes off; output error after trim -2.05 to 2.90 mV (`make null-sweep`, 2026-12-25).
+- Output error after trim from the model's offset and search over 10,000 seeded samples at each corner: 99.73 % of samples within 2.86 to 2.93 mV, and every sample within 8 mV (`make trim-yield`, commit c41d137).
+
+Known limitations
+-----------------
+
+- With EN low, a supply ramp of VIN and DVDD in 0.5 us lifts VOUT by up to 344 mV (ff_hot, 0.1 mA, no load capacitance), against the 100 mV of the project's off rows: below about 0.8 V of VIN no VIN-domain gate holds the pass gate while the pass device already conducts. Ramps of 10 us and longer with DVDD absent stay under 100 mV (row off_without_dvdd).
+- The search latch's input-referred offset is 1.9 to 4.1 mV sigma over the corners, over the 0.8 mV that the output-error budget allots to it. The output error after trim stays within the limit in every sample run, but the search may end two codes from the null code where the offset lies within a third of a code of a decision.
+
 Drawn core
 ----------
 

@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - After READY, with the clock stopped, a VIN collapse either leaves run high or leaves the output off with no clock to restart it.
      - serious
      - bias_ok low resets the sequencer and READY asynchronously, so run drops and the pass gate returns to VIN without the clock. The clock is required while EN is high and READY low.
-     - rows off_after_vin_drop, ready_low_after_vin_drop and restart_after_vin_drop (vin_drop). READY and run drop and the output restarts with the clock, but VOUT still reaches 382 mV at ss_cold while VIN returns (off_after_vin_drop, open).
+     - rows off_after_vin_drop, ready_low_after_vin_drop and restart_after_vin_drop (vin_drop). READY and run drop and the output restarts with the clock. VOUT reached 382 mV at ss_cold while VIN returned in the first cut; with the DVDD-driven pull-down of R3 it stays under 36.2 mV (off_after_vin_drop, clean-clone run of 2026-12-25).
 
 Review of the first landing
 ---------------------------
@@ -126,7 +126,7 @@ The first landing was reviewed from one clean-clone run of the sign-off, the run
      - After release at ss_cold with 100 pF VOUT peaked at 1.333 V. VOUT rose to 159 mV while EN was low during the supply ramp, and to 382 mV while VIN returned after a drop.
      - serious
      - The release sink is 12 uA, so the Miller-limited slew of VOUT exceeds the reference ramp's and o1 no longer saturates. A DVDD-driven pull-down (ldo_discharge) holds VOUT low while run is low, which mends the return after a drop. The supply-ramp case is not mended: below about 0.8 V of VIN no VIN-domain gate holds the pass gate while the pass device already conducts.
-     - row release_overshoot (21.5 mV worst); row off_after_vin_drop (29.2 mV worst); row off_during_supply_ramp (314 mV worst, missed, pending).
+     - row release_overshoot (24.6 mV worst); row off_after_vin_drop (36.2 mV worst); row off_during_supply_ramp (344 mV worst, missed after three attempts, pending); clean-clone run of 2026-12-25.
    * - R4
      - Undershoot of 171 mV at ss_cold 85 C.
      - serious
@@ -146,7 +146,7 @@ The first landing was reviewed from one clean-clone run of the sign-off, the run
      - The whole run took 2344 s.
      - moderate
      - Follows from R1. The null-code sweep (about 10 minutes a sample) and the latch offset run (about 4 minutes a sample) are records outside the sign-off run.
-     - the time of the whole run, printed by .ci/run: 2108 s on a clean clone, still over the 30-minute aim, mostly in the enable bench's 34 transient runs.
+     - the time of the whole run, printed by .ci/run: 1638 s on a clean clone of commit 25afd56 on 2026-12-25, under the 30-minute aim (2108 s on 2026-12-24).
    * - R8
      - Statements that disagreed with the netlists or with simulation.
      - minor

@@ -58,7 +58,7 @@ Release overshoot at ss_cold
    At ss_cold, 0.1 mA and 100 pF the output peaked 97 to 134 mV above its final value after release. The 12 kohm load and the 1 us reference ramp ask VOUT to rise at 1.2 V/us, while the pass-gate sinks (8 uA during the release and 1.9 uA from the second stage) slew pg against the 9 pF Miller capacitor at about 1.1 V/us, so o1 saturated near 0.1 V and recovered only after VOUT had passed its target. A 24 uA release sink held o1 high against the sink and left a 125 mV dip when READY turned the sink off, and 6 pF from VIN to pg delayed the pass device's turn-on and gave 99 mV. Fix: a 12 uA release sink. `signoff sim signoff/ldo.toml enable --corner tt,ss_cold,ff_hot --samples 0` gave 4.8 to 16.5 mV (worst at ff_hot, 100 pF).
 
 Output rises while EN is low during a fast supply ramp (open)
-   In the enable deck VIN and DVDD rise in 0.5 us with EN low. Below about 0.8 V of VIN no VIN-domain gate can hold pg at VIN, while the 2.5 mm pass device already conducts, and 1 pF of drain junction couples the ramp onto VOUT. The output reached 171 to 411 mV (tt, ss_cold and ff_hot, 0.1 and 1 mA, worst at tt with no load capacitance). A pull-down on VOUT driven from DVDD while run is low (ldo_discharge), a 40 um hold-off device with a pull-down on its gate, and 3 to 8 pF from VIN to pg each left the worst case above 300 mV in copies of that run, and the whole run gave 152 to 314 mV with the final pull-down. It stays listed in signoff/pending.
+   In the enable deck VIN and DVDD rise in 0.5 us with EN low. Below about 0.8 V of VIN no VIN-domain gate can hold pg at VIN, while the 2.5 mm pass device already conducts, and 1 pF of drain junction couples the ramp onto VOUT. The output reached 171 to 411 mV (tt, ss_cold and ff_hot, 0.1 and 1 mA, worst at tt with no load capacitance). A pull-down on VOUT driven from DVDD while run is low (ldo_discharge), a 40 um hold-off device with a pull-down on its gate, and 3 to 8 pF from VIN to pg each left the worst case above 300 mV in copies of that run, and the whole run gave 152 to 314 mV with the final pull-down (200 to 344 mV on the clean-clone run of 2026-12-25, after Cm2 went to 12 pF). It stays listed in signoff/pending.
 
 Output rises while VIN returns after a drop
    When VIN collapses with EN high, the loop and the enhancer pull pg down as VOUT falls, and the Miller capacitor then drives pg to -0.56 V as VOUT reaches 0. When VIN returns, the pass device conducts from about 0.3 V of VIN, long before the hold-off can act, and VOUT reached 382 mV at ss_cold. Fix: a pull-down on VOUT driven from DVDD while run is low (ldo_discharge, a thin-oxide inverter on DVDD and a 100 um pull-down). The whole run gave 20.7 to 29.2 mV (a 20 um pull-down behind a thick-oxide inverter had given 336 mV).

@@ -57,38 +57,47 @@ The core (error amplifier with its trim DAC, second stage, Ca and Cm) is drawn b
 
 ## Results
 
-Every figure below is from the whole `signoff run signoff/ldo.toml` of 2026-12-24 on the commit that carries this table (2204 s on 8 cores, with make crossings running beside it), with the core extracted from its drawing and every other block from its schematic. The limits are the specification's; the project's own rows come from its design reviews. Rows not met, and parts not built, are listed in signoff/pending. The drawn core's own configuration, `signoff run signoff/ldo_core.toml`, ended SIGNOFF PASS (zero DRC errors, LVS matched, core_trim range 16.4 mV least at ss_cold -20 C, planted layout fault caught).
+Every figure below is from `.ci/run` on a clean clone of commit 25afd56 with an empty HOME on 2026-12-25 (1638 s on 8 cores, the machine otherwise idle): the whole `signoff run signoff/ldo.toml`, with the core simulated from its extraction and every other block from its schematic (the tool's table says 'on the schematic' for that mix). The limits are the specification's; the project's own rows come from its design reviews. Rows not met are listed in signoff/pending. The drawn core's own configuration, `signoff run signoff/ldo_core.toml`, ended SIGNOFF PASS in the same run (zero DRC errors, LVS matched, core_trim range 16.4 mV least at ss_cold -20 C, planted layout fault caught). All three planted faults of signoff/ldo.toml (a circuit fault on the noise row, a circuit fault on the model's noise row, a logic fault on the logic bench) were caught. The same figures, with the noise budget and the main curves, are in the datasheet (doc/).
 
 | row | limit | figure | where |
 |---|---|---|---|
 | quiescent, 0.1 mA, clock stopped | at most 100 uA | 93.3 uA | tt |
-| phase_margin, both break points, 0.1 to 10 mA, 0 and 100 pF | at least 45 deg | 57.1 deg worst (57.1 to 61.2) | tt -20 C |
+| phase_margin, both break points, 0.1 to 10 mA, 0 and 100 pF | at least 45 deg | 53.2 deg (53.2 to 65.1) | ff_hot -20 C |
 | dropout, VIN 1.5 V, 10 mA | at most 12 mV | 1.10 mV | ff_hot 85 C |
-| output_error, after the search, 8 fixed-seed samples at each corner | at most 8 mV | 2.86 mV worst (0.21 to 2.86) | ss_cold sample 8 |
-| untrimmed_error (printed), code 32, same seeds | at most 8 mV | 6.22 mV worst | ff_hot sample 1 |
-| noise, 10 Hz to 100 kHz, 1 mA | at most 80 uVrms | 63.3 uVrms (45.0 to 63.3) | ss_cold 85 C |
-| noise_stretch | at most 50 uVrms | 63.3 uVrms, missed (7 of 9) | ss_cold 85 C |
-| psrr, 10 kHz, 10 mA, codes 0, 32, 63 | at least 40 dB | 51.4 dB | ss_cold -20 C |
-| undershoot, 0.1 to 10 mA in 1 us, 100 pF | at most 150 mV | 87.0 mV (59.5 to 87.0) | ss_cold 85 C |
-| enable_time (stretch) | at most 30 us | 28.6 us | ss_cold |
+| output_error, after the search, 8 fixed-seed samples at each corner | at most 8 mV | 2.91 mV (0.21 to 2.91) | ss_cold sample 8 |
+| untrimmed_error (stretch, printed), code 32, same seeds | at most 8 mV | 6.23 mV | ff_hot sample 1 |
+| noise, 10 Hz to 100 kHz, 1 mA | at most 80 uVrms | 63.6 uVrms (45.1 to 63.6) | ss_cold 85 C |
+| noise_stretch (stretch) | at most 50 uVrms | 63.6 uVrms, missed (7 of 9) | ss_cold 85 C |
+| psrr, 10 kHz, 10 mA, codes 0, 32, 63 | at least 40 dB | 51.0 dB | ss_cold -20 C |
+| undershoot, 0.1 to 10 mA in 1 us, 100 pF | at most 150 mV | 88.9 mV (60.2 to 88.9) | ss_cold 85 C |
+| enable_time (stretch) | at most 30 us | 27.8 us | ss_cold |
 | trim_range, smaller side of the span | at least 15 mV | 17.1 mV | ss_cold -20 C |
 | divider_current | at least 4 uA | 6.14 uA | ss_cold |
 | function_typical | at most 8 mV | 1.21 mV | tt |
 | regulation, 0.1 to 10 mA at 1.5 and 2.0 V | at most 12 mV | 1.10 mV | ff_hot 2.0 V |
 | bias_startup | at least 0.5 uA | 0.758 uA | ss_cold |
 | bias_start_time | at most 10 us | 0.71 us | ss_cold |
-| release_overshoot (project row), 0.1 mA, 0 and 100 pF | at most 60 mV | 21.5 mV | ff_hot 100 pF |
-| off_during_supply_ramp (project row), EN low over a 0.5 us supply ramp | at most 100 mV | 314 mV, missed | ff_hot, 0.1 mA, no load capacitance |
-| trim_lsb (project row), 85 C | at most 0.8 mV | 0.749 mV | ff_hot |
-| small_step_settles (project row) | at most 1 mV | 0.019 mV | ss_cold |
-| off_without_dvdd (project row) | at most 100 mV | 39 mV | ff_hot |
-| hold_off_without_dvdd (project row) | at most 100 mV | 1.87 mV | ss_cold |
-| off_after_vin_drop (project row) | at most 100 mV | 29.2 mV | ss_cold |
+| model_noise, model against .noise | at most 15 % | 0.53 % | ss_cold |
+| logic_bench, failed checks | at most 0 | 0 | no corner (Icarus) |
+| logic_reset, unknown outputs after reset | at most 0 | 0 | no corner (Icarus) |
+| flow_setup, slow and fast corners, 5 % derate | at least 0 ns | 248.5 ns | the flow's corners |
+| flow_hold | at least 0 ns | 0.125 ns | the flow's corners |
+| flow_violations | at most 0 | 0 | routed |
+| flow_derate | at least 5 % | 5 % | the flow |
+| off_without_dvdd (project row) | at most 100 mV | 53.0 mV | ff_hot |
+| hold_off_without_dvdd (project row) | at most 100 mV | 2.44 mV | ss_cold |
+| off_after_vin_drop (project row) | at most 100 mV | 36.2 mV | ss_cold |
 | ready_low_after_vin_drop (project row) | at most 0.1 V | 0.00004 V | ff_hot |
-| restart_after_vin_drop (project row) | at most 8 mV | 1.67 mV | ss_cold |
-| off_time (project row) | at most 1 us | 0.196 us | ss_cold |
+| restart_after_vin_drop (project row) | at most 8 mV | 1.15 mV | tt |
+| off_time (project row) | at most 1 us | 0.235 us | ss_cold |
+| release_overshoot (project row), 0.1 mA, 0 and 100 pF | at most 60 mV | 24.6 mV | ff_hot 100 pF |
+| off_during_supply_ramp (project row), EN low over a 0.5 us supply ramp | at most 100 mV | 344 mV, missed | ff_hot, 0.1 mA, no load capacitance |
+| trim_lsb (project row), 85 C | at most 0.8 mV | 0.749 mV | ff_hot |
+| small_step_settles (project row) | at most 1 mV | 0.039 mV | ss_cold |
 
-The model, the logic's command benches and flow, and the datasheet are not built yet (signoff/pending). The search was checked against the DC null code at tt only (Offset trim), and the loop at the crossings of the ranges misses its margin at ss with fast passives and -20 C (Crossings of the ranges).
+Records outside the sign-off run, 2026-12-25 (Offset trim): the trim search against the DC null code on 8 fixed-seed samples at each corner ended within one code of the null in 23 of 24 searches (seed 8 at tt two codes off, listed); output error after trim -2.05 to 2.90 mV. On seeded samples at the corner's own supply (VIN 1.5 V at ss_cold) the output error after the search is 0.26 to 2.20 mV, and the release overshoots 1.4 to 25.9 mV with the search's last decision of either sign. The search latch's offset is over its budget (1.9 to 4.1 mV sigma, listed).
+
+Release: `signoff run signoff/ldo.toml --release`, run once on the same clone on 2026-12-25, ended SIGNOFF FAIL (not signed off): 29 of 30 rows passed, 3 of 3 faults caught, and the release bar admits no open row, while off_during_supply_ramp is missed (344 mV). The project's own open items (the search latch's offset and one search two codes from its null) stand in signoff/pending as well, so runnel-quiet is not released.
 
 ## Use
 
@@ -100,7 +109,7 @@ The tests (the logic's self-checking bench in Icarus, the layout rule script on 
 
     make test
 
-CI runs `.ci/run`, which installs what it uses, builds with make (the trim logic and the core's GDS), runs `make test`, then `signoff run signoff/ldo_core.toml` and `signoff run signoff/ldo.toml`, and prints signoff/pending. The project needs the sign-off command `signoff`; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. .ci/run prints the time of the whole run on its last line: 2108 s on a clean clone with 8 cores on 2026-12-24 (ldo_core SIGNOFF PASS, ldo SIGNOFF OPEN), over the 30-minute aim. The enable bench, 34 transient runs of about 2.5 minutes with the logic in d_cosim, takes the largest share.
+CI runs `.ci/run`, which installs what it uses, builds with make (the trim logic and the core's GDS), runs `make test`, then `signoff run signoff/ldo_core.toml` and `signoff run signoff/ldo.toml`, and prints signoff/pending. The project needs the sign-off command `signoff`; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. .ci/run prints the time of the whole run on its last line: 1638 s on a clean clone of commit 25afd56 with 8 cores and an empty HOME on 2026-12-25 (make test: 2700 logic checks and 199 pytest tests passed; ldo_core SIGNOFF PASS; ldo SIGNOFF OPEN with 29 of 30 rows met and the one missed row, off_during_supply_ramp, in signoff/pending), under the 30-minute aim. The spec check of signoff/ldo.toml took 1529 s of it.
 
 Records too long for the sign-off run are make targets, each with its own run folder under build/records/: `make null-sweep` (the trim search against the DC null code on the fixed-seed samples), `make latch-offset` (the search latch alone), `make release-signs` (the release on seeded samples, with the last decision of the search and the output error at the corner's own supply), `make reference-direct` (the input switches against the reference tied straight to the amplifier), `make trim-yield` (the model's offset and search over 10,000 seeded samples at each corner), `make model-sample` (seeded transistor samples beside the model's prediction), `make flow` and `make flow-sim` (the trim logic through the kit's OpenROAD flow, and the logic bench on its routed netlist) and `make crossings` (the shortest benches at the crossings of the ranges). `make datasheet` writes the datasheet's results table and plots from the run folders of the sign-off run. The results are recorded in the documents Offset trim, Model of offset, trim residue and noise, Trim logic flow and Crossings of the ranges under doc/.
 
