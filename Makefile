@@ -50,6 +50,9 @@ null-sweep: all
 latch-offset: all
 	signoff sim records/ldo_records.toml latch_offset --corner tt,ss_cold,ff_hot --out build/records/latch_offset
 
+search-capacitance: all
+	signoff sim records/ldo_records.toml search_capacitance --out build/records/search_capacitance
+
 release-signs: all
 	signoff sim records/ldo_records.toml release_signs --corner tt,ss_cold,ff_hot --out build/records/release_signs
 
@@ -87,4 +90,4 @@ model-sample: all
 clean:
 	rm -rf build/rtl build/tests build/layout build/flow
 
-.PHONY: all check-logic layout layout-rules layout-picture crossings null-sweep latch-offset release-signs reference-direct trim-yield model-sample test clean
+.PHONY: all check-logic layout layout-rules layout-picture crossings null-sweep latch-offset search-capacitance release-signs reference-direct trim-yield model-sample test clean

@@ -3,6 +3,8 @@ latch_offset: input-referred offset of the search latch, from a slow ramp in bot
 .param vdd=1.8 span=25m cycles=200
 
 .option rshunt=1e9
+* tighter charge and current tolerances: with the defaults, some runs stopped with timestep too small as the latch regenerates
+.option chgtol=1e-16 abstol=1e-13
 
 * supply
 vin vin 0 {vdd}
@@ -18,14 +20,14 @@ ib vin db 5u
 xdiode_b db db 0 0 sg13_hv_nmos w=40u l=5u ng=4
 cdb db 0 0.25p
 
-* drain A: o1 as its capacitance in the search state (2.6 pF at 100 kHz and tt, with the sink
-* gate cut off), fed through 100 kohm instead of the equalising switch so that each decision
-* starts from the ramp
+* drain A: o1 as its capacitance in the search state (1.5 pF at 100 kHz and tt, search_capacitance
+* record), fed through 100 kohm instead of the equalising switch so that each decision starts
+* from the ramp
 ia vin ref 5u
 xdiode_a ref ref 0 0 sg13_hv_nmos w=40u l=5u ng=4
 vramp da_source ref pwl(0 {-span} {1u + cycles*1u} {span} {1u + 2*cycles*1u} {-span})
 ra da_source da 100k
-cda da 0 2.6p
+cda da 0 1.5p
 
 xlatch vin 0 da db strobe strobe_b dec ldo_latch
 cdec dec 0 5f

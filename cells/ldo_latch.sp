@@ -34,12 +34,12 @@ xfold_clamp_a fold_a clamp VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the fold no
 xfold_clamp_b fold_b clamp VSS VSS sg13_hv_nmos w=1u l=0.45u $ matches fold_clamp_a
 xfold_cap_a fold_a VSS cap_cmim w=2.6u l=2.6u $ 10 fF, slows the fold so steer_a turns on gradually
 xfold_cap_b fold_b VSS cap_cmim w=2.6u l=2.6u $ matches fold_cap_a
-xsteer_a mid_a fold_a VSS VSS sg13_hv_nmos w=1u l=2u $ long, so the fold must rise well above threshold first
-xsteer_b mid_b fold_b VSS VSS sg13_hv_nmos w=1u l=2u $ matches steer_a
+xsteer_a mid_a fold_a VSS VSS sg13_hv_nmos w=2u l=4u $ long, so the fold must rise well above threshold first; 8 um2, four times 1/2 um at the same w/l for matching
+xsteer_b mid_b fold_b VSS VSS sg13_hv_nmos w=2u l=4u $ matches steer_a
 
 * strongarm latch
-xcross_na out_a out_b mid_a VSS sg13_hv_nmos w=1u l=0.45u $ short for regeneration speed
-xcross_nb out_b out_a mid_b VSS sg13_hv_nmos w=1u l=0.45u $ matches cross_na
+xcross_na out_a out_b mid_a VSS sg13_hv_nmos w=2u l=0.9u $ four times the area of 1/0.45 um at the same w/l, whose mismatch alone read 3.4 mV sigma at the input
+xcross_nb out_b out_a mid_b VSS sg13_hv_nmos w=2u l=0.9u $ matches cross_na
 xcross_pa out_a out_b VIN VIN sg13_hv_pmos w=1u l=0.4u $ short for regeneration speed
 xcross_pb out_b out_a VIN VIN sg13_hv_pmos w=1u l=0.4u $ matches cross_pa
 xprecharge_a out_a release VIN VIN sg13_hv_pmos w=1u l=0.4u $ holds out_a within a few mV during the pre-window current

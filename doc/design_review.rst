@@ -180,6 +180,16 @@ The records outside the sign-off run (Offset trim) were run at every corner on 2
    * - F3
      - The latch offset record is void in 6 of 24 runs ('timestep too small' at the strobe node as the latch regenerates), and the measured values are over the 0.8 mV budget at every corner (1.9, 2.0 and 4.1 mV sigma).
      - moderate
-     - Not mended. A strobe load, the shifter's own output stage, no node shunts and a 2 ns step limit each moved the stop elsewhere; larger inputs (200 and 256 um2) did not lower the offset (Design failures).
-     - record latch_offset, pending; its effect shows in trim_finds_null (seed 8 at tt two codes low) and in the model's trim yield.
+     - The bench's tighter charge and current tolerances end the void runs. Runs with one group's mismatch at a time found the cross-coupled NMOS and the steering devices beside the NMOS inputs, and both were enlarged fourfold at the same aspect ratio (Design failures, Latch offset set by more than its inputs). The row is still missed.
+     - record latch_offset, pending; its effect shows in trim_finds_null and in the model's trim yield.
+   * - F4
+     - A copy of the enable deck that saves o1, drain B and the boost gate, run at ss_cold and 1 mA without mismatch, left gfv 157, 219, 96, 36, 7 and -7 mV off vbn1 at the end of bits 5 to 0. o1's swing in one bit passes through Cm onto gfv, which recovers behind 2.4 Mohm and drags o1 in the next bit.
+     - moderate
+     - Not mended. Ties of gfv to vbn1 during the search did not conduct at the drain level (Design failures, xc1's bottom plate switched during the search). A tie in its own well would, and its junction must then be shown harmless in regulation.
+     - the null-code sweep, whose found codes include the effect.
+   * - F5
+     - The search gain of about 12 rested on 2.6 pF at o1 from a hand deck, while the model gave 17.5 at tt.
+     - minor
+     - The search_capacitance bench drives o1 against drain B in the search state and gives 1.50 pF at 100 kHz and 1.82 pF at 10 kHz at tt, which puts the gain at 17 to 21 and agrees with the model. The latch bench now loads drain A with 1.5 pF.
+     - record search_capacitance (Offset trim, Search gain).
 

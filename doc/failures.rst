@@ -39,6 +39,9 @@ Operating points that did not converge
 Ramp resistor in rhigh gave nan
    With 0.4 V across the 500 kohm rhigh ramp resistor, the operating point ended with nan on every node. Fix: 250 kohm of rppd with 4 pF.
 
+Latch bench stopped with timestep too small
+   6 of the latch bench's 24 runs stopped with 'timestep too small' at the strobe node 20 to 50 ns after a rising strobe, as the latch regenerated. A strobe load, the level shifter as driver, no node shunts and a 2 ns step limit each moved the stop elsewhere. Fix: the bench tightens chgtol to 1e-16 and abstol to 1e-13. At tt all 8 runs then completed, seed 1 among them, and the other seven moved by at most 0.24 mV.
+
 Logic frozen in a hand run
    A copy of the logic wrapper run outside the sign-off tool kept a literal $ROOT path, Icarus printed that it could not open the file, and ngspice went on with the logic frozen at reset. The sign-off tool treats that message as an error. Fix: hand runs substitute the path in every included file.
 
@@ -107,3 +110,9 @@ Latch input range
 
 Latch inputs enlarged to 200 and 256 um2 (not kept)
    The latch's offset (1.9 mV sigma at tt with 6/3 and 6/6 um inputs) is over the 0.8 mV that the output-error budget allows. With 20/10 um NMOS and 16/16 um PMOS inputs, a copy of the project ran `signoff sim records/ldo_records.toml latch_offset --corner tt`: 1.60, 5.26, -1.58 and -0.73 mV on seeds 2, 3, 6 and 7, the other four void. Seed 3 doubled, which the input pairs' thresholds alone cannot explain (their share falls by 3.5 times with the area); which devices set the rest was not run. The larger gates would have cut the search gain from about 12 to about 7. Not kept; the row stays open.
+
+Latch offset set by more than its inputs
+   Copies of the latch bench in which the kit's mismatch was left on for one group of devices (mm_ok=0 on the rest) gave, at tt on seeds 1 to 8, these sigmas of the offset: NMOS inputs 2.72 mV, cross-coupled NMOS 3.39 mV, steering and fold devices 2.31 mV, cascodes 1.36 mV, PMOS inputs 0.82 mV, precharge, buffers and node capacitors 0.26 mV (7 runs), cross-coupled PMOS 0.08 mV, and 1.74 mV with every device. A device with mm_ok=0 draws no random number, so the groups took the same draws and their values move together (the NMOS inputs and the cross-coupled NMOS most visibly); they rank the groups but are not independent samples. Fix: the cross-coupled NMOS at 2/0.9 um and the steering devices at 2/4 um, four times the area at the same aspect ratio, which need no capacitance on o1. On the same seeds the bench gave 1.21 mV sigma at tt against 1.74 mV. The row stays missed, since the NMOS inputs alone are about 2.3 mV sigma by the kit's threshold term and larger inputs load o1.
+
+xc1's bottom plate switched during the search (not kept)
+   o1's capacitance in the search state sets the search gain, and xc1 is the largest part of it. xc1's bottom plate was opened during cal by a 4/0.45 um NMOS. At tt the null sweep then ended at code 32 in 6 of 8 samples, one code above the null in 5 of them, and a probe of the enable at ss_cold showed the boost gate gfv up to 312 mV off vbn1 at the end of a bit, since o1's larger swings pass through Cm and decay behind the 2.4 Mohm string. A 4/0.4 um PMOS was added to tie gfv to vbn1 during cal. With both, the search_capacitance bench gave 0.85 pF at 100 kHz and tt against 1.50 pF, and all 16 searches at tt and ss_cold ended within one code of the null. A review of the change found the PMOS at 1.6 to 3.5 Mohm, its well on VIN raising its threshold with vbn1 at 0.76 to 0.86 V, so it hardly held gfv; with gfv held, o1 carries 1.10 pF. An NMOS tie did not turn on at ss_cold, where vbn1 is 0.86 V. Neither change was kept. A tie in its own well on vbn1 conducts (8 to 15 kohm), but its junction would clamp gfv 0.6 V above vbn1 in regulation, which the load step benches would have to show harmless.

@@ -18,7 +18,7 @@ The nine node equations of the loop (o1, cg, gfv, d2, gf, pg, srs, VOUT and fb) 
 Offset and search
 -----------------
 
-The input offset is the net current into drain A from the pair, the mirror and the eight DAC weights (six code bits, the fixed half cell and the half cell that moves after the search), over the pair's Gm. Each device has a threshold term and a mobility term of the Pelgrom form, sigma = A / sqrt(W L), with A the kit's delvto_mm and factuo_mm of the thick-oxide devices. The divider's segments take the sheet, width and length terms of the kit's rppd. The search repeats the decision order of the trim logic: start at 100000, clear the trial bit on a decision of 1 and set the next lower bit either way, then move the half cell to A. Each decision compares the current into A over one 1 us integration on the search-state capacitance of o1 against the latch's own offset. That offset is the root sum of the latch's NMOS and PMOS input pairs, each counted in full, so it is an upper bound.
+The input offset is the net current into drain A from the pair, the mirror and the eight DAC weights (six code bits, the fixed half cell and the half cell that moves after the search), over the pair's Gm. Each device has a threshold term and a mobility term of the Pelgrom form, sigma = A / sqrt(W L), with A the kit's delvto_mm and factuo_mm of the thick-oxide devices. The divider's segments take the sheet, width and length terms of the kit's rppd. The search repeats the decision order of the trim logic: start at 100000, clear the trial bit on a decision of 1 and set the next lower bit either way, then move the half cell to A. Each decision compares the current into A over one 1 us integration on the search-state capacitance of o1 against the latch's own offset. That offset is the root sum of the latch's NMOS and PMOS input pairs, each counted in full. Runs of the latch with the mismatch of one group of devices at a time found shares of the same order in the cross-coupled NMOS, the steering and the cascode devices, which the model leaves out (Offset trim, Latch offset).
 
 The model leaves out what moves between the search and regulation (the input switch that changes and o1's level, a systematic -0.44 code in the offset trim document's budget) and the DAC's output conductance against VIN.
 
@@ -172,7 +172,7 @@ Trim yield
      - 100
      - 100
 
-Every sample ends within 8 mV at every corner. The model's search gain takes the pair's whole Gm into o1 and counts Cm in full. A hand deck of the search state at tt, described in the offset trim document, gave about 12 (30.9 nA per mV into o1 on 2.6 pF) against the model's 17.5 there. The difference is not resolved, so the latch's share of the residue may be up to 1.5 times the model's. The residue exceeds half an LSB in 15 to 26 % of the samples because the latch's offset, referred back through the search gain, is 0.13 to 0.17 mV at the amplifier input against an LSB of 0.52 to 0.71 mV.
+Every sample ends within 8 mV at every corner. The model's search gain takes the pair's whole Gm into o1 and counts Cm in full. The search_capacitance record gives o1 1.82 pF at 10 kHz and 1.50 pF at 100 kHz at tt, which with 30.9 nA per mV into o1 puts the gain at 17 to 21, against the model's 17.5 (Offset trim, Search gain). The residue exceeds half an LSB in 15 to 26 % of the samples because the latch's offset, referred back through the search gain, is 0.13 to 0.17 mV at the amplifier input against an LSB of 0.52 to 0.71 mV.
 
 Model against one transistor sample
 -----------------------------------

@@ -6,7 +6,27 @@ At every enable the pass device is held off, both amplifier inputs sit on the re
 Search gain
 -----------
 
-The search gain is the move of o1 in one integration cycle for 1 mV at the amplifier input, set by the net current into o1 and o1's capacitance in the search state. The feedforward sink's gate is switched off o1 while the pass device is held off and parked at VIN, so o1 carries 2.6 pF (xc1, Cm, the second-stage input, the latch inputs and wiring) where it carried 9.1 pF. With 30.9 nA per mV into o1 the gain is about 12 (3.4 before). xc1 and Cm keep it well below the figure of 70 that the plan assumed. These figures are from a hand deck of the search state at tt.
+The search gain is the move of o1 in one integration cycle for 1 mV at the amplifier input, set by the net current into o1 and o1's capacitance in the search state. The feedforward sink's gate is switched off o1 while the pass device is held off and parked at VIN, so o1 carries xc1, Cm, the second-stage input, the latch inputs and wiring. The search_capacitance bench (`make search-capacitance`) drives o1 against drain B in the search state at code 32 and reads the capacitance from the admittance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - At 10 kHz (pF)
+     - At 100 kHz (pF)
+   * - tt
+     - 1.82
+     - 1.50
+   * - ss_cold
+     - 1.88
+     - 1.49
+   * - ff_hot
+     - 1.75
+     - 1.55
+
+The capacitance falls with frequency because the boost gate gfv, behind its 2.4 Mohm string, follows o1 through Cm. With 30.9 nA per mV into o1 at tt (from a hand deck of the search state) the gain is 17 to 21, in line with the model's 17.5 (Model of offset, trim residue and noise). The gain of about 12 given here before rested on 2.6 pF from the same hand deck, which the bench did not reproduce. The figures are from `signoff sim records/ldo_records.toml search_capacitance` on 2026-12-25.
+
+o1's swing in one bit also lingers on gfv, which recovers behind 2.4 Mohm and drags o1 in the next bit. A copy of the enable deck run at ss_cold without mismatch left gfv 157, 219, 96, 36, 7 and -7 mV off vbn1 at the end of bits 5 to 0 (Design review, Findings of the later records, F4).
 
 Output-error budget
 -------------------
@@ -49,7 +69,7 @@ Null-code sweep
 
 `make null-sweep` runs records/ldo_records.toml. For each fixed-seed sample it runs the enable sequence with the logic in d_cosim and reports the final code and the output after release, then sets every code in the released state by DC and reports the output error, the null code and the code found. Mismatch is drawn per device in the order of the flattened netlist, so sample k of a deck with the logic's standard cells ahead of the analog part and sample k of a deck without them draw different mismatch. The sweep's DC deck therefore instantiates a copy of the logic's cells with their XSPICE devices removed, and all three decks print the draw of three devices, which must agree. The same holds for the sign-off benches: sample k of the dc bench (untrimmed_error) and sample k of the enable bench (output_error) are different samples.
 
-`signoff sim records/ldo_records.toml null_sweep --corner tt,ss_cold,ff_hot` (`make null-sweep`) ran on 2026-12-25 with the extracted core and the bootstrapped equalising switch, seeds 1 to 8, VIN 1.8 V, 1 mA, and the corner's own DVDD. Each cell gives the code found, the null code and the output error after trim in mV; the search-state null is the code at which the net current into o1 changes sign in the search state.
+`signoff sim records/ldo_records.toml null_sweep --corner tt,ss_cold,ff_hot` (`make null-sweep`) ran on 2026-12-25 with the extracted core, the bootstrapped equalising switch and the latch's enlarged cross-coupled and steering devices, seeds 1 to 8, VIN 1.8 V, 1 mA, and the corner's own DVDD. Each cell gives the code found, the null code and the output error after trim in mV; the search-state null is the code at which the net current into o1 changes sign in the search state.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +93,7 @@ Null-code sweep
      - 32 / 32
      - 32 / 32
      - 33 / 34
-     - 32 / 34
+     - 33 / 34
    * - 
      - error (mV)
      - -1.59
@@ -83,7 +103,7 @@ Null-code sweep
      - 0.76
      - 0.65
      - 1.55
-     - 2.87
+     - 1.04
    * - 
      - search-state null
      - 31.49
@@ -155,7 +175,7 @@ Null-code sweep
      - 33.60
      - 33.04
 
-23 of the 24 searches ended within one code of the null code. Seed 8 at tt ended two codes low (32 against 34, 2.87 mV): its search-state null was 33.33, so code 33 left o1 only a third of a code from balance, and the latch's own offset decided it the wrong way; the row trim_finds_null is missed there and listed in signoff/pending with the latch offset. The search-state null lies 0.35 to 0.50 code above the regulation null in every sample, the systematic shift of the output-error budget. Mean and 3-sigma band of the output error after trim: tt 0.88 mV, -2.93 to 4.70; ss_cold 1.62 mV, -1.37 to 4.60; ff_hot 0.67 mV, -3.14 to 4.48, so output_error_3sigma is met at every corner.
+Every search ended within one code of the null code, so trim_finds_null is met at every corner. The other 23 searches took the same codes as with the earlier latch. Seed 8 at tt, whose search-state null is 33.33, now ends at 33 (1.04 mV after trim) where it ended at 32 (2.87 mV), two codes below its null, since code 33 left o1 only a third of a code from balance and the earlier latch's offset decided it the wrong way. The search-state null lies 0.35 to 0.50 code above the regulation null in every sample, the systematic shift of the output-error budget. Mean and 3-sigma band of the output error after trim: tt 0.66 mV, -2.34 to 3.65; ss_cold 1.62 mV, -1.37 to 4.60; ff_hot 0.67 mV, -3.14 to 4.48, so output_error_3sigma is met at every corner.
 
 The first runs of the sweep at ss_cold and ff_hot took VIN 1.8 V and DVDD 1.2 V from the decks' own defaults in place of the corner's DVDD, since the decks' parameter lines came after the header (Design review, Findings of the later records); the sweep now leaves to the header every parameter that it sets.
 
@@ -198,7 +218,7 @@ The trim rows of the sign-off run are at VIN 1.8 V. On seeded samples at the cor
      - 1.48
      - 2.20
 
-In both runs the search state's own null (the code where the net current into o1 changes sign) was at 31.5, 30.0, 32.3 and 35.7, so the analog side saw the offset and the decisions did not. With the switch the rows trim_finds_null (every code within one of its null) and output_error_3sigma (4.8 mV) are met at 1.5 V.
+These runs, and the release_signs record, used the latch before its cross-coupled and steering devices were enlarged. In both runs the search state's own null (the code where the net current into o1 changes sign) was at 31.5, 30.0, 32.3 and 35.7, so the analog side saw the offset and the decisions did not. With the switch the rows trim_finds_null (every code within one of its null) and output_error_3sigma (4.8 mV) are met at 1.5 V.
 
 Trim DAC
 --------

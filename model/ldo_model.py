@@ -638,9 +638,10 @@ def op_gm(op):
 
 
 def latch_sigma(leaves, kit):
-    """Offset of the latch at drains A and B: the NMOS and PMOS input pairs, each counted in full.
+    """Offset of the latch at drains A and B from its NMOS and PMOS input pairs, each counted in full.
 
-    Both pairs see A and B, and each carries only part of the decision, so the root sum is an upper bound.
+    Runs of the latch bench with the mismatch of one group of devices at a time gave the cross-coupled
+    NMOS, the steering and the cascode devices shares of the same order, which this sum leaves out.
     """
     total = 0.0
     for path, nets, model, parameters in leaves:
@@ -840,7 +841,8 @@ def noise_bench():
 
 def search_capacitance(op, p):
     """o1 during the search: the sink's gate is switched off, so only the switch's junction stays, and Cm
-    is counted whole because the boost gate cannot follow within one cycle behind its 2.4 Mohm."""
+    is counted whole. The boost gate follows o1 through Cm at the search's rate, so this is the high end
+    of the capacitance; the search_capacitance record has 1.82 pF at 10 kHz and 1.50 pF at 100 kHz (tt)."""
     xmfs = op.select(lambda path, nets, model: path == "xpass.xmfs")
     if len(xmfs) != 1:
         raise ModelError("no feedforward switch xmfs in ldo_pass")
