@@ -135,7 +135,7 @@ Known limitations
 -----------------
 
 - With EN low, a supply ramp of VIN and DVDD in 0.5 us lifts VOUT by up to 344 mV (ff_hot, 0.1 mA, no load capacitance), against the 100 mV of the project's off rows: below about 0.8 V of VIN no VIN-domain gate holds the pass gate while the pass device already conducts. Ramps of 10 us and longer with DVDD absent stay under 100 mV (row off_without_dvdd).
-- The search latch's input-referred offset is 1.9 to 4.1 mV sigma over the corners, over the 0.8 mV that the output-error budget allots to it. The output error after trim stays within the limit in every sample run, but the search may end two codes from the null code where the offset lies within a third of a code of a decision.
+- The search latch's input-referred offset is 1.2 to 1.9 mV sigma over the corners, over the 0.8 mV that its row asks for. Referred to the amplifier input through the search gain of 17 to 21 at tt, it is 0.06 to 0.07 mV sigma there against an LSB of 0.6 mV, and every search of the null-code sweep ended within one code of its null.
 
 Drawn core
 ----------

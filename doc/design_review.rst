@@ -146,7 +146,7 @@ The first landing was reviewed from one clean-clone run of the sign-off, the run
      - The whole run took 2344 s.
      - moderate
      - Follows from R1. The null-code sweep (about 10 minutes a sample) and the latch offset run (about 4 minutes a sample) are records outside the sign-off run.
-     - the time of the whole run, printed by .ci/run: 1638 s on a clean clone of commit 25afd56 on 2026-12-25, under the 30-minute aim (2108 s on 2026-12-24).
+     - the time of the whole run, printed by .ci/run: 1380 s on a clean clone of commit d8fd146 on 2026-12-25, under the 30-minute aim (1638 s on commit 25afd56, 2108 s on 2026-12-24).
    * - R8
      - Statements that disagreed with the netlists or with simulation.
      - minor

@@ -40,7 +40,7 @@ Ramp resistor in rhigh gave nan
    With 0.4 V across the 500 kohm rhigh ramp resistor, the operating point ended with nan on every node. Fix: 250 kohm of rppd with 4 pF.
 
 Latch bench stopped with timestep too small
-   6 of the latch bench's 24 runs stopped with 'timestep too small' at the strobe node 20 to 50 ns after a rising strobe, as the latch regenerated. A strobe load, the level shifter as driver, no node shunts and a 2 ns step limit each moved the stop elsewhere. Fix: the bench tightens chgtol to 1e-16 and abstol to 1e-13. At tt all 8 runs then completed, seed 1 among them, and the other seven moved by at most 0.24 mV.
+   6 of the latch bench's 24 runs stopped with 'timestep too small' at the strobe node 20 to 50 ns after a rising strobe, as the latch regenerated. A strobe load, the level shifter as driver, no node shunts and a 2 ns step limit each moved the stop elsewhere. Fix: the bench tightens chgtol to 1e-16 and abstol to 1e-13. At tt all 8 runs then completed, seed 1 among them, and the other seven moved by at most 0.24 mV. Every run of the later record at three corners completed.
 
 Logic frozen in a hand run
    A copy of the logic wrapper run outside the sign-off tool kept a literal $ROOT path, Icarus printed that it could not open the file, and ngspice went on with the logic frozen at reset. The sign-off tool treats that message as an error. Fix: hand runs substitute the path in every included file.

@@ -47,8 +47,8 @@ Each term is a 3-sigma bound at the output, at tt, VIN 1.8 V and 1 mA, from the 
      - half of the 1.88 to 2.01 mV code step at the output; the DC error at the null code was 0.23 to 0.96 mV
    * - Latch decision
      - 0.6
-     - 1.44
-     - 1.9 mV sigma of latch offset over the search gain of 12, times 3 to the output
+     - 0.65
+     - 1.23 mV sigma of latch offset at tt over the search gain of 17 to 21, times 3 to the output
    * - Search state against regulation, loop gain and load
      - 2.7
      - 1.0
@@ -59,10 +59,10 @@ Each term is a 3-sigma bound at the output, at tt, VIN 1.8 V and 1 mA, from the 
      - 0.77 mV sigma from an 80-seed run of the divider alone with the kit's mismatch terms
    * - Sum
      - 7.0
-     - 5.7
+     - 4.9
      -
 
-The systematic -0.44 code between search and regulation, and a +1.15 mV mean of the divider's share on the eight full-circuit samples (+0.04 mV from the divider alone), are not yet explained.
+The latch's term is 0.53 to 0.65 mV over the two ends of the search gain, about its budget of 0.6 mV, while the row latch_offset still asks for the 0.8 mV that the budget allowed at a gain of 12. The systematic -0.44 code between search and regulation, and a +1.15 mV mean of the divider's share on the eight full-circuit samples (+0.04 mV from the divider alone), are not yet explained.
 
 Null-code sweep
 ---------------
@@ -228,26 +228,48 @@ The trim_dac bench sets codes 0, 1, 31, 32 and 63 and the half-step state in the
 Latch offset
 ------------
 
-`make latch-offset` drives the latch alone with drains A and B through their search-state impedances and ramps the difference slowly in both directions. With 6/3 um NMOS and 6/6 um PMOS inputs it gave, on seeds 1 to 8 ('void' where the run stopped):
+`make latch-offset` drives the latch alone with drains A and B through their search-state impedances, drain A on 1.5 pF as the search_capacitance record gives, and ramps the difference slowly in both directions. With the cross-coupled NMOS at 2/0.9 um and the steering devices at 2/4 um it gave, on seeds 1 to 8 on 2026-12-25:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Offsets (mV)
-     - Sigma of the measured values (mV)
+     - Sigma (mV)
    * - tt
-     - void, -0.50, 2.61, -1.10, -0.36, -3.00, 0.83, 1.87
-     - 1.9 (7 values)
+     - 0.20, 1.06, 2.30, 0.22, 0.82, 0.05, 3.63, 1.19
+     - 1.23
    * - ss_cold
-     - -0.71, -0.62, void, void, -0.59, -1.39, 3.70, -1.76
-     - 2.0 (6 values)
+     - -1.44, -1.23, -0.13, -0.86, -1.45, -1.37, 3.86, -2.24
+     - 1.90
    * - ff_hot
-     - -0.24, -0.76, 3.48, -3.97, void, -7.25, void, void
-     - 4.1 (5 values)
+     - -1.06, -0.08, 1.17, -2.53, -0.18, -2.46, 1.51, 0.19
+     - 1.50
 
-The tt values are from the first run of the record; ss_cold and ff_hot are from `signoff sim records/ldo_records.toml latch_offset --corner ss_cold,ff_hot` on 2026-12-24 with the same deck. Hysteresis stayed under 0.26 mV. The budget asks for about 0.8 mV at the measured search gain, so the row latch_offset is missed at every corner, and with 6 of 24 runs void it is not measured either.
+All 24 runs completed, since the bench tightens ngspice's charge and current tolerances. Without that, 6 of 24 runs had stopped with 'timestep too small' as the latch regenerated (Design failures, Latch bench stopped with timestep too small). Hysteresis stayed within 0.24 mV. The row latch_offset asks for 0.8 mV, the latch's share of the output-error budget at the search gain of 12 that this document gave before, and is missed at every corner.
 
-The void runs stop with 'timestep too small' at the strobe node 20 to 50 ns after a rising strobe edge, where the precharge is released and the latch regenerates. A 20 fF load on the strobe, the level shifter's own output stage in place of the ideal strobe source, the deck without its 1 Gohm node shunts, and a 2 ns step limit each moved the stop to another cycle or another sample without removing it (8 of 24 runs void with the step limit), and none of them is kept.
+The devices that set the offset were found with copies of the bench that kept the kit's mismatch on one group of devices only. They ran at tt on seeds 1 to 8 with the earlier latch and 2.6 pF on drain A:
 
-Larger inputs were tried once more: 20/10 um NMOS and 16/16 um PMOS (200 and 256 um2, which would put about 1.9 pF more on o1 and cut the search gain from about 12 to about 7) gave 1.60, 5.26, -1.58 and -0.73 mV on seeds 2, 3, 6 and 7 at tt, with seeds 1, 4, 5 and 8 void. Seed 3 went from 2.61 to 5.26 mV, which the input pairs' thresholds alone cannot explain; which devices set the rest was not run. The larger devices were not kept. The row stays in signoff/pending with its best figure.
+.. list-table::
+   :header-rows: 1
+
+   * - Devices with mismatch
+     - Sigma (mV)
+   * - NMOS inputs, 6/3 um
+     - 2.72
+   * - cross-coupled NMOS, 1/0.45 um
+     - 3.39
+   * - steering and fold devices
+     - 2.31
+   * - cascodes
+     - 1.36
+   * - PMOS inputs, 6/6 um
+     - 0.82
+   * - precharge, buffers and node capacitors (7 runs)
+     - 0.26
+   * - cross-coupled PMOS
+     - 0.08
+   * - every device
+     - 1.74
+
+A device left without mismatch draws no random number, so the groups took the same draws and their values move together. They rank the groups but do not add up to the whole. The cross-coupled NMOS and the steering devices were then drawn at four times the area with the same aspect ratio, which adds no capacitance on o1. On the same seeds and the same bench this gave 1.21 mV sigma at tt against 1.74 mV. The NMOS inputs stay as they are, because the kit's threshold term alone gives about 2.3 mV sigma for the 6/3 um pair and larger inputs add to o1's capacitance. Inputs of 20/10 um NMOS and 16/16 um PMOS were tried once and not kept (Design failures, Latch inputs enlarged to 200 and 256 um2).

@@ -57,7 +57,7 @@ The core (error amplifier with its trim DAC, second stage, Ca and Cm) is drawn b
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 25afd56 with an empty HOME on 2026-12-25 (1638 s on 8 cores, the machine otherwise idle): the whole `signoff run signoff/ldo.toml`, with the core simulated from its extraction and every other block from its schematic (the tool's table says 'on the schematic' for that mix). The limits are the specification's; the project's own rows come from its design reviews. Rows not met are listed in signoff/pending. The drawn core's own configuration, `signoff run signoff/ldo_core.toml`, ended SIGNOFF PASS in the same run (zero DRC errors, LVS matched, core_trim range 16.4 mV least at ss_cold -20 C, planted layout fault caught). All three planted faults of signoff/ldo.toml (a circuit fault on the noise row, a circuit fault on the model's noise row, a logic fault on the logic bench) were caught. The same figures, with the noise budget and the main curves, are in the datasheet (doc/).
+Every figure below is from `.ci/run` on a clean clone of commit d8fd146 with an empty HOME on 2026-12-25 (1380 s on 8 cores, with a two-core latch record running beside it): the whole `signoff run signoff/ldo.toml`, with the core simulated from its extraction and every other block from its schematic (the tool's table says 'on the schematic' for that mix). The limits are the specification's; the project's own rows come from its design reviews. Rows not met are listed in signoff/pending. The drawn core's own configuration, `signoff run signoff/ldo_core.toml`, ended SIGNOFF PASS in the same run (zero DRC errors, LVS matched, core_trim range 16.4 mV least at ss_cold -20 C, planted layout fault caught). All three planted faults of signoff/ldo.toml (a circuit fault on the noise row, a circuit fault on the model's noise row, a logic fault on the logic bench) were caught. The same figures, with the noise budget and the main curves, are in the datasheet (doc/).
 
 | row | limit | figure | where |
 |---|---|---|---|
@@ -95,9 +95,9 @@ Every figure below is from `.ci/run` on a clean clone of commit 25afd56 with an 
 | trim_lsb (project row), 85 C | at most 0.8 mV | 0.749 mV | ff_hot |
 | small_step_settles (project row) | at most 1 mV | 0.039 mV | ss_cold |
 
-Records outside the sign-off run, 2026-12-25 (Offset trim): the trim search against the DC null code on 8 fixed-seed samples at each corner ended within one code of the null in 23 of 24 searches (seed 8 at tt two codes off, listed); output error after trim -2.05 to 2.90 mV. On seeded samples at the corner's own supply (VIN 1.5 V at ss_cold) the output error after the search is 0.26 to 2.20 mV, and the release overshoots 1.4 to 25.9 mV with the search's last decision of either sign. The search latch's offset is over its budget (1.9 to 4.1 mV sigma, listed).
+Records outside the sign-off run, 2026-12-25 (Offset trim): the trim search against the DC null code on 8 fixed-seed samples at each corner ended within one code of the null in all 24 searches; output error after trim -2.05 to 2.90 mV. On seeded samples at the corner's own supply (VIN 1.5 V at ss_cold) the output error after the search is 0.26 to 2.20 mV, and the release overshoots 1.4 to 25.9 mV with the search's last decision of either sign (both with the latch before its last change). o1 carries 1.49 to 1.55 pF at 100 kHz in the search state. The search latch's offset is over its row (1.23 to 1.90 mV sigma against 0.8, listed).
 
-Release: `signoff run signoff/ldo.toml --release`, run once on the same clone on 2026-12-25, ended SIGNOFF FAIL (not signed off): 29 of 30 rows passed, 3 of 3 faults caught, and the release bar admits no open row, while off_during_supply_ramp is missed (344 mV). The project's own open items (the search latch's offset and one search two codes from its null) stand in signoff/pending as well, so runnel-quiet is not released.
+Release: `signoff run signoff/ldo.toml --release`, run once on the same clone on 2026-12-25, ended SIGNOFF FAIL (not signed off): 29 of 30 rows passed, 3 of 3 faults caught, and the release bar admits no open row, while off_during_supply_ramp is missed (344 mV). The project's own open item, the search latch's offset, stands in signoff/pending as well, so runnel-quiet is not released.
 
 ## Use
 
@@ -109,7 +109,7 @@ The tests (the logic's self-checking bench in Icarus, the layout rule script on 
 
     make test
 
-CI runs `.ci/run`, which installs what it uses, builds with make (the trim logic and the core's GDS), runs `make test`, then `signoff run signoff/ldo_core.toml` and `signoff run signoff/ldo.toml`, and prints signoff/pending. The project needs the sign-off command `signoff`; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. .ci/run prints the time of the whole run on its last line: 1638 s on a clean clone of commit 25afd56 with 8 cores and an empty HOME on 2026-12-25 (make test: 2700 logic checks and 199 pytest tests passed; ldo_core SIGNOFF PASS; ldo SIGNOFF OPEN with 29 of 30 rows met and the one missed row, off_during_supply_ramp, in signoff/pending), under the 30-minute aim. The spec check of signoff/ldo.toml took 1529 s of it. A second clean run on commit ed7cbe9, which adds the datasheet, exited 0 in 1400 s with the same verdicts (200 pytest tests).
+CI runs `.ci/run`, which installs what it uses, builds with make (the trim logic and the core's GDS), runs `make test`, then `signoff run signoff/ldo_core.toml` and `signoff run signoff/ldo.toml`, and prints signoff/pending. The project needs the sign-off command `signoff`; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. .ci/run prints the time of the whole run on its last line: 1380 s on a clean clone of commit d8fd146 with 8 cores and an empty HOME on 2026-12-25, with a two-core latch record running beside it (make test: 2700 logic checks and 200 pytest tests passed; ldo_core SIGNOFF PASS; ldo SIGNOFF OPEN with 29 of 30 rows met and the one missed row, off_during_supply_ramp, in signoff/pending), under the 30-minute aim. The spec check of signoff/ldo.toml took 1291 s of it. An earlier clean run on commit 25afd56, the machine otherwise idle, took 1638 s.
 
 Records too long for the sign-off run are make targets, each with its own run folder under build/records/: `make null-sweep` (the trim search against the DC null code on the fixed-seed samples), `make latch-offset` (the search latch alone), `make search-capacitance` (o1's capacitance in the search state), `make release-signs` (the release on seeded samples, with the last decision of the search and the output error at the corner's own supply), `make reference-direct` (the input switches against the reference tied straight to the amplifier), `make trim-yield` (the model's offset and search over 10,000 seeded samples at each corner), `make model-sample` (seeded transistor samples beside the model's prediction), `make flow` and `make flow-sim` (the trim logic through the kit's OpenROAD flow, and the logic bench on its routed netlist) and `make crossings` (the shortest benches at the crossings of the ranges). `make datasheet` writes the datasheet's results table and plots from the run folders of the sign-off run. The results are recorded in the documents Offset trim, Model of offset, trim residue and noise, Trim logic flow and Crossings of the ranges under doc/.
 
