@@ -25,7 +25,7 @@ The model leaves out what moves between the search and regulation (the input swi
 Noise against .noise
 --------------------
 
-Run: ``make trim-yield`` (build/records/trim_yield) on 2026-12-24, commit c41d137, core extracted, every other block from its schematic, 1 mA, each corner at its own supply and temperature. The row model_noise asks for at most 15 %.
+Run: ``make trim-yield`` (build/records/trim_yield) on 2026-12-24, commit c41d137, core extracted, every other block from its schematic, 1 mA, each corner at its own supply and temperature. The same target on 2026-12-25, with the bootstrapped equalising switch and the enlarged latch devices, printed the same figures to the digits given here. The row model_noise asks for at most 15 %.
 
 .. list-table::
    :header-rows: 1
