@@ -218,7 +218,7 @@ The trim rows of the sign-off run are at VIN 1.8 V. On seeded samples at the cor
      - 1.48
      - 2.20
 
-These runs, and the release_signs record, used the latch before its cross-coupled and steering devices were enlarged. In both runs the search state's own null (the code where the net current into o1 changes sign) was at 31.5, 30.0, 32.3 and 35.7, so the analog side saw the offset and the decisions did not. With the switch the rows trim_finds_null (every code within one of its null) and output_error_3sigma (4.8 mV) are met at 1.5 V.
+The sweep with the bootstrapped switch ran again on 2026-12-25 with the latch's enlarged cross-coupled and steering devices and gave the same codes and errors. The release_signs record used the latch before that change. In both runs the search state's own null (the code where the net current into o1 changes sign) was at 31.5, 30.0, 32.3 and 35.7, so the analog side saw the offset and the decisions did not. With the switch the rows trim_finds_null (every code within one of its null) and output_error_3sigma (4.8 mV) are met at 1.5 V.
 
 Trim DAC
 --------

@@ -95,7 +95,7 @@ Every figure below is from `.ci/run` on a clean clone of commit d8fd146 with an 
 | trim_lsb (project row), 85 C | at most 0.8 mV | 0.749 mV | ff_hot |
 | small_step_settles (project row) | at most 1 mV | 0.039 mV | ss_cold |
 
-Records outside the sign-off run, 2026-12-25 (Offset trim): the trim search against the DC null code on 8 fixed-seed samples at each corner ended within one code of the null in all 24 searches; output error after trim -2.05 to 2.90 mV. On seeded samples at the corner's own supply (VIN 1.5 V at ss_cold) the output error after the search is 0.26 to 2.20 mV, and the release overshoots 1.4 to 25.9 mV with the search's last decision of either sign (both with the latch before its last change). o1 carries 1.49 to 1.55 pF at 100 kHz in the search state. The search latch's offset is over its row (1.23 to 1.90 mV sigma against 0.8, listed).
+Records outside the sign-off run, 2026-12-25 (Offset trim): the trim search against the DC null code on 8 fixed-seed samples at each corner ended within one code of the null in all 24 searches; output error after trim -2.05 to 2.90 mV. On seeded samples at the corner's own supply (VIN 1.5 V at ss_cold) the output error after the search is 0.26 to 2.20 mV, and the release overshoots 1.4 to 25.9 mV with the search's last decision of either sign (the release record with the latch before its last change). o1 carries 1.49 to 1.55 pF at 100 kHz in the search state. The search latch's offset is over its row (1.23 to 1.90 mV sigma against 0.8, listed).
 
 Release: `signoff run signoff/ldo.toml --release`, run once on the same clone on 2026-12-25, ended SIGNOFF FAIL (not signed off): 29 of 30 rows passed, 3 of 3 faults caught, and the release bar admits no open row, while off_during_supply_ramp is missed (344 mV). The project's own open item, the search latch's offset, stands in signoff/pending as well, so runnel-quiet is not released.
 
