@@ -841,8 +841,9 @@ def noise_bench():
 
 def search_capacitance(op, p):
     """o1 during the search: the sink's gate is switched off, so only the switch's junction stays, and Cm
-    is counted whole. The boost gate follows o1 through Cm at the search's rate, so this is the high end
-    of the capacitance; the search_capacitance record has 1.82 pF at 10 kHz and 1.50 pF at 100 kHz (tt)."""
+    is counted whole. The boost gate follows o1 through Cm at the search's rate, so o1 carries less at
+    100 kHz; the search_capacitance record has 1.82 pF at 10 kHz and 1.50 pF at 100 kHz at tt, and the
+    model's gain there lies between the gains that these two give."""
     xmfs = op.select(lambda path, nets, model: path == "xpass.xmfs")
     if len(xmfs) != 1:
         raise ModelError("no feedforward switch xmfs in ldo_pass")
