@@ -275,7 +275,9 @@ def rows_of_core():
                  Mos("xmhb", "p", 0.5, 0.45, 1, "DB", "HALF_V", "sh")]
     rows.append(Row("switches", "VIN", "ntap1", switches))
 
-    # tail and dac units: the tail halves frame the unit array, so both share its centroid
+    # tail and dac units
+    # The tail halves (l = 4 um) sit above and below the unit array (l = 18 um). They share its
+    # centroid but are not matched to the units, whose ratio to the tail sets the span.
     tail = lambda: Mos("xmtail", "p", 100, 4, 10, "tail", "IBC", vin)  # noqa: E731
     unit_dummy = lambda: dummy("p", 0.75, 18, vin)  # noqa: E731
     rows.append(Row("tail", "VIN", "ntap1", [tail()]))
@@ -300,8 +302,9 @@ def rows_of_core():
     return rows
 
 
-# dac slots of four unit fingers, point-symmetric about the array's centre
-# (5: 32 units, 4: 16, 3: 8, 2: 4, 1: 2; m holds the 1-unit bit and both half-step fingers)
+# dac slots of four unit fingers (5: 32 units, 4: 16, 3: 8, 2: 4, 1: 2; m holds the 1-unit bit
+# and both half-step fingers). Bits 5 to 2 are point-symmetric about the array's centre; bit 1
+# and the m slot each take one slot and face each other across it, so they are not.
 DAC_PATTERN = ["54", "35", "54", "25", "54", "15", "53", "45",
                "54", "35", "5m", "45", "52", "45", "53", "45"]
 
