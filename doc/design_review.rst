@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete cases through it by hand. A second reading of the plan added three cases (S1 to S3 below). Each row names the failing case, its severity, what the design does about it, and the row or run that covers it. Rows are those of the sign-off configuration; a row still open is listed in signoff/pending with its figure.
+The plan was reviewed before design work by working concrete cases through it. A second reading of the plan added three cases (S1 to S3 below). Each row names the failing case, its severity, what the design does about it, and the row or run that covers it. Rows are those of the sign-off configuration; a row still open is listed in signoff/pending with its figure.
 
 .. list-table::
    :header-rows: 1
