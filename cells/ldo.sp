@@ -28,7 +28,7 @@ xpass VIN VSS pg da VOUT ibp en_v run_v bok_v ready_v ready_vb ldo_pass
 xdivider VOUT fb VSS ldo_divider
 xlatch VIN VSS da db strobe_v strobe_vb dec_v ldo_latch
 xequalise VIN VSS da db eq_v eq_vb ldo_equalise
-xdischarge VOUT VSS DVDD RUN_D ldo_discharge
+xdischarge VOUT VSS DVDD VIN RUN_D run_v ldo_discharge
 
 xwfb fb VSS cparasitic c=10f
 xwout VOUT VSS cparasitic c=200f

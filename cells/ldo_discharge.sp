@@ -1,4 +1,4 @@
-.subckt ldo_discharge VOUT VSS DVDD RUN_D
+.subckt ldo_discharge VOUT VSS DVDD VIN RUN_D RUN_V
 
 * inverter on dvdd
 * Driven from the logic supply with thin devices, so that the output is pulled low while VIN is
@@ -9,4 +9,28 @@ xin runb RUN_D VSS VSS sg13_lv_nmos w=1u l=0.13u $ half of xip
 
 * output pull-down, off once run is high
 xmd VOUT runb VSS VSS sg13_hv_nmos w=100u l=0.45u $ sinks tens of uA of pass leakage with VOUT near 0
+
+* clamp gate, at VIN while run is low
+* The capacitors carry the gate up with a fast VIN ramp, because xcp only conducts from about the
+* same VIN as the clamp itself. run_v is 0 without DVDD, so the clamp also holds with DVDD absent.
+xcg1 VIN cg cap_cmim w=57.7u l=57.7u $ four 5 pF units, about five times the clamp gate, keep cg within 10% of VIN
+xcg2 VIN cg cap_cmim w=57.7u l=57.7u
+xcg3 VIN cg cap_cmim w=57.7u l=57.7u
+xcg4 VIN cg cap_cmim w=57.7u l=57.7u
+xcp cg RUN_V VIN VIN sg13_hv_pmos w=4u l=0.45u $ holds cg at VIN for slow ramps and through the search
+xcn cg RUN_V VSS VSS sg13_hv_nmos w=10u l=0.45u $ empties cg in tens of ns at run, well before the release sink moves pg
+
+* clamp
+xmc VOUT cg VSS VSS sg13_hv_nmos w=2000u l=0.45u ng=40 $ outruns the pass device, whose gate Cm2 holds low while VIN rises, about 2 mA at VIN 1 V, 11 nA leakage at ff_hot 85 C
+
+* hold on vout
+* Below about 0.5 V of VIN nothing conducts, and the pass device couples about 2 pF of the ramp
+* onto pg and VOUT together. These slow VOUT into the light load until the clamp turns on.
+xch1 VOUT VSS cap_cmim w=57.7u l=57.7u $ three 5 pF units
+xch2 VOUT VSS cap_cmim w=57.7u l=57.7u
+xch3 VOUT VSS cap_cmim w=57.7u l=57.7u
+
+* wire estimates
+xwcg cg VSS cparasitic c=50f
+xwrunb runb VSS cparasitic c=5f
 .ends ldo_discharge
