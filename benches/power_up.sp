@@ -17,7 +17,7 @@ power_up: VIN ramps without DVDD
 .include ../cells/ldo_discharge.sp
 * every node gets 1 gohm to ground, so nodes that float while the regulator is off still converge
 .option rshunt=1e9
-.param vdd=1.8 dvdd=1.2
+.param vdd=1.8 dvdd=1.2 iload=0.1m cload=1f
 
 * VIN: 0 to 2 V in 10 us and, after a drop, in 100 us, both without DVDD and with EN low;
 * the clock runs throughout
@@ -34,8 +34,8 @@ rref vref_source vref 1k
 xldo vin 0 dvdd vout vref en clk ready trim5 trim4 trim3 trim2 trim1 trim0 ldo
 cpins ready 0 5f
 vload vout load 0
-rload load 0 1.2k
-cload vout 0 100p
+rload load 0 {1.2/iload}
+cload vout 0 {cload}
 
 .control
 set wr_singlescale
