@@ -41,7 +41,7 @@ xpass vin 0 pg da vout ibp en_v run_v bok_v ready_v ready_vb ldo_pass
 xdivider vout fb 0 ldo_divider
 xlatch vin 0 da db strobe_v strobe_vb dec_v ldo_latch
 xequalise vin 0 da db eq_v eq_vb ldo_equalise
-xdischarge vout 0 dvdd high ldo_discharge
+xdischarge vout 0 dvdd vin high run_v ldo_discharge
 xwfb fb 0 cparasitic c=10f
 xwout vout 0 cparasitic c=200f
 cdec dec_d 0 5f
