@@ -15,8 +15,8 @@ enable: whole regulator from EN, trim search in the loop
 .include ../cells/ldo_latch.sp
 .include ../cells/ldo_equalise.sp
 .include ../cells/ldo_discharge.sp
-* every node gets 1 gohm to ground, so nodes that float while the regulator is off still converge
-.option rshunt=1e9
+* 1 Tohm from every node, so nodes that float while the regulator is off still converge
+.option rshunt=1e12
 * trapezoidal integration takes fewer time points than gear on the search's edges
 .option method=trap
 .param vdd=1.8 dvdd=1.2 iload=1m cload=1f

@@ -2,7 +2,7 @@ latch_offset: input-referred offset of the search latch, from a slow ramp in bot
 .include ../cells/ldo_latch.sp
 .param vdd=1.8 span=25m cycles=200
 
-.option rshunt=1e9
+.option rshunt=1e12
 * tighter charge and current tolerances: with the defaults, some runs stopped with timestep too small as the latch regenerates
 .option chgtol=1e-16 abstol=1e-13
 

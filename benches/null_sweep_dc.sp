@@ -2,7 +2,7 @@ null_sweep_dc: output error at every trim code in the released state
 .include ../cells/ldo.sp
 * written beside the deck by measure/null_sweep.py: the logic's standard cells without its XSPICE devices
 .include logic_draw.sp
-.option rshunt=1e9
+.option rshunt=1e12
 .param vdd=1.8 dvdd=1.2 iload=1m code=0
 
 * The logic is instantiated first and left idle. Mismatch is drawn per device in the order of

@@ -1,7 +1,7 @@
 null_sweep_search: the enable search on one draw, final code and output after release
 .include ../cells/ldo.sp
 .include ../cells/ldo_logic.sp
-.option rshunt=1e9
+.option rshunt=1e12
 .param vdd=1.8 dvdd=1.2 iload=1m
 
 * supplies and reference, as in the enable testbench

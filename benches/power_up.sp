@@ -15,8 +15,8 @@ power_up: VIN ramps without DVDD
 .include ../cells/ldo_latch.sp
 .include ../cells/ldo_equalise.sp
 .include ../cells/ldo_discharge.sp
-* every node gets 1 gohm to ground, so nodes that float while the regulator is off still converge
-.option rshunt=1e9
+* 1 Tohm from every node, so nodes that float while the regulator is off still converge
+.option rshunt=1e12
 .param vdd=1.8 dvdd=1.2
 
 * VIN: 0 to 2 V in 10 us and, after a drop, in 100 us, both without DVDD and with EN low;

@@ -1,6 +1,6 @@
 search_capacitance: o1's capacitance in the search state, from its admittance against drain B
 .include ../cells/ldo.sp
-.option rshunt=1e9
+.option rshunt=1e12
 .param vdd=1.8 dvdd=1.2 iload=1m
 
 * supplies and reference

@@ -13,8 +13,8 @@ trim_dac: span and step of the trim dac referred to the amplifier input
 .include ../cells/ldo_divider.sp
 .include ../cells/ldo_latch.sp
 .include ../cells/ldo_equalise.sp
-* every node gets 1 gohm to ground, so nodes that float while the regulator is off still converge
-.option rshunt=1e9
+* 1 Tohm from every node, so nodes that float while the regulator is off still converge
+.option rshunt=1e12
 .param vdd=1.8 dvdd=1.2 code=32 half=0 iload=1m
 
 * supplies and reference

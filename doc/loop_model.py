@@ -32,7 +32,7 @@ BIAS_DECK = """bias block alone, its sinks into the diodes they feed
 .option reltol=1e-4 method=gear
 .temp 27
 .include {cells}/ldo_bias.sp
-.option rshunt=1e9
+.option rshunt=1e12
 vin vin 0 1.8
 vh vh 0 1.8
 ren en_v vh 1k
@@ -66,7 +66,7 @@ DECK = """loop bench circuit at its dc solution, logic from ideal vin-level sour
 .include {cells}/ldo_pass.sp
 .include {cells}/ldo_divider.sp
 .include {cells}/ldo_latch.sp
-.option rshunt=1e9
+.option rshunt=1e12
 .param vdd=1.8 iload=1m
 
 vin vin 0 {{vdd}}
