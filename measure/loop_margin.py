@@ -71,10 +71,38 @@ def divider_phase(v_path, low=1e6, high=5e6):
     return float(np.min(np.degrees(np.angle(v_tap[band] / v_top[band]))))
 
 
+def divider_fit(v_path, low=1e5, high=3e7):
+    """Zero and pole (Hz) of v(fb)/v(vout) fitted as k (1 + s/zero)/(1 + s/pole) between low and high.
+
+    The fit is linear in k, k/zero and 1/pole: h (1 + s/pole) = k + s k/zero, each point weighted by 1/|h|.
+    Above about 40 MHz the input switch starts to hide the amplifier's gate from fb, a second pair that
+    one zero and one pole cannot follow, so the band ends at 30 MHz.
+    """
+    frequency, (_, v_top, v_tap) = read_table(v_path, 3)
+    band = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(band) < 4:
+        raise MeasureError(f"{v_path}: fewer than 4 points between {low:g} and {high:g} Hz")
+    ratio = v_tap[band] / v_top[band]
+    s = 2j * np.pi * frequency[band]
+    columns = np.column_stack([np.ones_like(s), s, -s * ratio]) / np.abs(ratio)[:, None]
+    target = ratio / np.abs(ratio)
+    matrix = np.vstack([columns.real, columns.imag])
+    (gain, lead, lag), *_ = np.linalg.lstsq(matrix, np.concatenate([target.real, target.imag]), rcond=None)
+    if gain <= 0 or lead <= 0 or lag <= 0:
+        raise MeasureError(f"{v_path}: the divider does not fit one zero and one pole in the left half-plane "
+                           f"(gain {gain:g}, lead {lead:g} s, lag {lag:g} s)")
+    zero, pole = gain / lead / (2 * np.pi), 1 / lag / (2 * np.pi)
+    if pole > 10 * high:
+        raise MeasureError(f"{v_path}: the divider does not fit one zero and one pole, its pole lies above "
+                           f"{10 * high:g} Hz (zero {zero:g} Hz, pole {pole:g} Hz)")
+    return zero, pole
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", help="folder holding v_CASE.txt and i_CASE.txt pairs")
-    parser.add_argument("--divider", action="store_true", help="also print the divider's phase from 1 to 5 MHz")
+    parser.add_argument("--divider", action="store_true",
+                        help="also print the divider's phase from 1 to 5 MHz and the ratio of its pole to its zero")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder)
     cases = sorted(path.name[2:-4] for path in folder.glob("v_*.txt"))
@@ -93,6 +121,16 @@ def main(argv=None):
         if not phases:
             raise MeasureError(f"{folder}: no case broken at the output, so no divider phase")
         print(f"divider_phase_deg = {min(phases):.4f}")
+        worst = None
+        for case in cases:
+            if case.startswith("out_"):
+                zero, pole = divider_fit(folder / f"v_{case}.txt")
+                print(f"* {case}: divider zero {zero / 1e6:.4g} MHz, pole {pole / 1e6:.4g} MHz")
+                if worst is None or pole / zero < worst[0]:
+                    worst = (pole / zero, zero, pole)
+        print(f"divider_zero_mhz = {worst[1] / 1e6:.5g}")
+        print(f"divider_pole_mhz = {worst[2] / 1e6:.5g}")
+        print(f"divider_ratio = {worst[0]:.5g}")
 
 
 if __name__ == "__main__":

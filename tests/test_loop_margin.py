@@ -187,6 +187,63 @@ def test_divider_phase_without_output_break_is_an_error(loop_margin, run_script,
     assert "no case broken at the output" in result.stderr
 
 
+# ratio of the divider's pole to its zero
+
+def divider_case(folder, case, zero, pole):
+    loop = response(GRID, 500, poles=(1e3, 1e6, 3.2e6))
+    write_case(folder, case, loop, divider=response(GRID, 1 / 3, zeros=(zero,), poles=(pole,)))
+
+
+@pytest.mark.parametrize("zero, pole", [(13.3e6, 8.6e6), (13.3e6, 39.8e6), (2e6, 50e6)])
+def test_divider_zero_pole_and_ratio_match_their_response(run_script, read_figures, tmp_path, zero, pole):
+    divider_case(tmp_path, "out_1m", zero, pole)
+    result = run_script("loop_margin", tmp_path, "--divider")
+    assert result.returncode == 0, result.stderr
+    figures = read_figures(result.stdout)
+    assert figures["divider_zero_mhz"] == pytest.approx(zero / 1e6, rel=0.01)
+    assert figures["divider_pole_mhz"] == pytest.approx(pole / 1e6, rel=0.01)
+    assert figures["divider_ratio"] == pytest.approx(pole / zero, rel=0.01)
+
+
+def test_divider_fit_of_a_loaded_rc_divider(loop_margin, tmp_path):
+    # rf1 = 120 kohm with 0.1 pF across it, rf2 = 60 kohm with 0.36 pF at the tap
+    rf1, rf2, cf1, cfb = 120e3, 60e3, 0.1e-12, 0.36e-12
+    s = 2j * np.pi * GRID
+    tap = (1 / rf1 + s * cf1) / (1 / rf1 + 1 / rf2 + s * (cf1 + cfb))
+    write_case(tmp_path, "out_1m", response(GRID, 500, poles=(1e3, 1e6)), divider=tap)
+    zero, pole = loop_margin.divider_fit(tmp_path / "v_out_1m.txt")
+    assert zero == pytest.approx(1 / (2 * math.pi * rf1 * cf1), rel=0.01)
+    assert pole / zero == pytest.approx(3 * cf1 / (cf1 + cfb), rel=0.01)
+
+
+@pytest.mark.parametrize("lower, higher", [("out_a", "out_b"), ("out_b", "out_a")])
+def test_least_divider_ratio_is_picked_whichever_name_sorts_first(run_script, read_figures, tmp_path, lower, higher):
+    divider_case(tmp_path, lower, 15e6, 9e6)
+    divider_case(tmp_path, higher, 13e6, 26e6)
+    result = run_script("loop_margin", tmp_path, "--divider")
+    assert result.returncode == 0, result.stderr
+    figures = read_figures(result.stdout)
+    assert figures["divider_ratio"] == pytest.approx(0.6, rel=0.01)
+    assert figures["divider_zero_mhz"] == pytest.approx(15, rel=0.01)
+
+
+def test_flat_divider_is_an_error(run_script, tmp_path):
+    write_case(tmp_path, "out_1m", response(GRID, 500, poles=(1e3, 1e6, 3.2e6)),
+               divider=response(GRID, 1 / 3))
+    result = run_script("loop_margin", tmp_path, "--divider")
+    assert result.returncode == 1
+    assert "does not fit one zero and one pole" in result.stderr
+    assert "divider_ratio" not in result.stdout
+
+
+def test_divider_fit_needs_points_in_its_band(loop_margin, tmp_path):
+    low = GRID[GRID <= 1e4]
+    loop = response(low, 500, poles=(1e3, 1e6))
+    write_case(tmp_path, "out_1m", loop, frequency=low, divider=response(low, 1 / 3, zeros=(13e6,), poles=(9e6,)))
+    with pytest.raises(loop_margin.MeasureError, match="fewer than 4 points"):
+        loop_margin.divider_fit(tmp_path / "v_out_1m.txt")
+
+
 # rejected inputs
 
 def positive_feedback(folder):
