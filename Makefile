@@ -81,7 +81,11 @@ flow-sim: flow
 datasheet:
 	python3 doc/datasheet.py --run build/signoff/ldo --core-run build/signoff/ldo_core --out doc
 
-.PHONY: datasheet
+# core-seconds of each bench in the last whole runs of both configurations, for the README
+run-time:
+	python3 doc/run_time.py build/signoff/ldo_core build/signoff/ldo
+
+.PHONY: datasheet run-time
 
 # seeded transistor samples beside the model's prediction for the same draw; results are recorded in Model of offset, trim residue and noise
 model-sample: all
