@@ -81,9 +81,9 @@ flow-sim: flow
 datasheet:
 	python3 doc/datasheet.py --run build/signoff/ldo --core-run build/signoff/ldo_core --out doc
 
-# core-seconds of each bench in the last whole runs of both configurations, for the README
+# core-seconds of each bench in the last whole run of signoff/ldo.toml, for the README
 run-time:
-	python3 doc/run_time.py build/signoff/ldo_core build/signoff/ldo
+	python3 doc/run_time.py build/signoff/ldo
 
 .PHONY: datasheet run-time
 
