@@ -1,4 +1,4 @@
-psrr: supply rejection at 10 mA for trim codes 0, 32 and 63
+psrr: supply rejection at 10 mA for trim codes 0, 32 and 63, and at 0.1 mA for code 32
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -47,7 +47,7 @@ foreach code 0 32 63
   let released_fb = v(xldo.fb)
   let released_window = 0.04
   .include released_check.inc
-  ac dec 10 1k 100k
+  ac dec 10 10 10meg
   wrdata psrr_code{$code}.txt v(vout) v(vin)
   meas ac rejection_code{$code}_db find vdb(vout) at=10k
   let rejection_db = rejection_code{$code}_db
@@ -62,5 +62,20 @@ foreach plot $rejection_plots
 end
 let psrr_10k_db = -worst
 print psrr_10k_db
+
+* lightest load at mid-scale, for the datasheet only
+alterparam code=32
+alterparam iload=0.1m
+reset
+.include released_seed.inc
+op
+let released_fb = v(xldo.fb)
+let released_window = 0.04
+.include released_check.inc
+ac dec 10 10 10meg
+wrdata psrr_light.txt v(vout) v(vin)
+meas ac light_10k_db find vdb(vout) at=10k
+let psrr_light_10k_db = -light_10k_db
+print psrr_light_10k_db
 .endc
 .end
