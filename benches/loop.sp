@@ -43,6 +43,8 @@ xlatch vin 0 da db strobe_v strobe_vb dec_v ldo_latch
 xequalise vin 0 da db eq_v eq_vb ldo_equalise
 xdischarge vout 0 dvdd high ldo_discharge
 xwfb fb 0 cparasitic c=10f
+xwda da 0 cparasitic c=25f
+xwdb db 0 cparasitic c=15f
 xwout vout 0 cparasitic c=200f
 cdec dec_d 0 5f
 cbok bok_d 0 5f

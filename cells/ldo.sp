@@ -30,6 +30,10 @@ xlatch VIN VSS da db strobe_v strobe_vb dec_v ldo_latch
 xequalise VIN VSS da db eq_v eq_vb ldo_equalise
 xdischarge VOUT VSS DVDD RUN_D ldo_discharge
 
+* wire estimates
 xwfb fb VSS cparasitic c=10f
+* o1's route to the latch, the equaliser and xmfs adds to the capacitance that sets the search gain
+xwda da VSS cparasitic c=25f
+xwdb db VSS cparasitic c=15f
 xwout VOUT VSS cparasitic c=200f
 .ends ldo_analog

@@ -52,4 +52,11 @@ xen VNG EN_VB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the nmos gates at VSS, s
 * Hold N low while off, so that the kick fires at the next EN edge.
 xed N EN_VB VSS VSS sg13_hv_nmos w=1u l=0.45u $ switch only
 
+* wire estimates
+xwvng VNG VSS cparasitic c=10f
+xwvpg VPG VSS cparasitic c=5f
+xwibc IBC VSS cparasitic c=20f
+xwibp IBP VSS cparasitic c=20f
+xwibs IBS VSS cparasitic c=20f
+xwbok BOK_V VSS cparasitic c=10f
 .ends ldo_bias

@@ -12,4 +12,9 @@ xbottom bottom EQ_VB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the bottom plate 
 xtop gate EQ_VB top top sg13_hv_pmos w=2u l=0.4u $ puts the charged cb on the gate while EQ_V is high
 xfollow bottom gate DB VSS sg13_hv_nmos w=1u l=0.45u $ lifts the bottom plate to drain B, so the gate follows it
 xoff gate EQ_VB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the gate at VSS while EQ_V is low
+
+* wire estimates
+xwgate gate VSS cparasitic c=2f
+xweq EQ_V VSS cparasitic c=5f
+xweqb EQ_VB VSS cparasitic c=10f
 .ends ldo_equalise

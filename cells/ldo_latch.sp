@@ -74,4 +74,10 @@ xlatch_n3 dec_b set VSS VSS sg13_hv_nmos w=1u l=0.45u $ small, dec_b only drives
 xlatch_n4 dec_b DEC_V VSS VSS sg13_hv_nmos w=1u l=0.45u $ same as latch_n3
 xlatch_p3 stack_dec_b set VIN VIN sg13_hv_pmos w=6u l=0.4u $ three times latch_p1: without the skew an operating point can stop at the balance point
 xlatch_p4 dec_b DEC_V stack_dec_b VIN sg13_hv_pmos w=6u l=0.4u $ three times latch_p2, same reason
+
+* wire estimates
+xwstrobe STROBE_V VSS cparasitic c=10f
+xwout_a out_a VSS cparasitic c=2f
+xwout_b out_b VSS cparasitic c=2f
+xwdec DEC_V VSS cparasitic c=10f
 .ends ldo_latch
