@@ -15,8 +15,8 @@ vin_drop: VIN drops to 0 and returns with EN and DVDD high and the clock stopped
 .include ../cells/ldo_latch.sp
 .include ../cells/ldo_equalise.sp
 .include ../cells/ldo_discharge.sp
-* every node gets 1 gohm to ground, so nodes that float while VIN is away still converge
-.option rshunt=1e9
+* 1 Tohm from every node, so nodes that float while VIN is away still converge
+.option rshunt=1e12
 * trapezoidal integration takes fewer time points than gear on the search's edges
 .option method=trap
 .param vdd=1.8 dvdd=1.2
@@ -27,11 +27,13 @@ vin vin 0 pwl(0 0 0.5u {vdd} 42u {vdd} 43u 0 47u 0 57u {vdd})
 vdvdd dvdd_source 0 pwl(0 0 0.5u {dvdd})
 rdvdd dvdd_source dvdd 10
 
-* EN from 1 us to 114 us; the clock runs to 36.5 us, stops over the drop and returns from
-* 72.5 us to 108.5 us
+* EN from 1 us to 114 us. The clock runs to 29.5 us, two or three cycles past READY, stays stopped
+* over the drop and returns from 72.5 us to 108.5 us.
+* VIN drops 14.5 to 15.5 us after READY. A drop soon after READY is another case, which this deck
+* does not judge.
 ven en_source 0 pwl(0 0 1u 0 1.005u {dvdd} 114u {dvdd} 114.005u 0)
 ren en_source en 1k
-vclk clk_source 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u 36)
+vclk clk_source 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u 29)
 vclk2 clk_late clk_source pulse(0 {dvdd} 72.5u 5n 5n 495n 1u 36)
 rclk clk_late clk 1k
 vref vref_source 0 0.4
@@ -48,6 +50,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout) v(xldo.xanalog.pg) v(ready) v(en) i(vload)
 tran 10n 118u 0 50n uic
+wrdata vin_drop_waveform.txt v(vin) v(vout) v(xldo.xanalog.pg) v(ready) v(en)
 
 * before the drop
 meas tran vout_before avg v(vout) from=36u to=41u
@@ -59,6 +62,8 @@ let drop_vout_max_mv = vout_drop*1000
 meas tran ready_after_drop max v(ready) from=44u to=71u
 
 * restart once the clock returns
+* VOUT still moves by a few mV until about 10 us after READY; the window is 9.5 to 15.5 us after READY
+meas tran ready_again min v(ready) from=107u to=113u
 meas tran vout_restart avg v(vout) from=107u to=113u
 let restart_error_mv = abs(vout_restart - 1.2)*1000
 
@@ -66,6 +71,6 @@ let restart_error_mv = abs(vout_restart - 1.2)*1000
 let gap = v(vin) - v(xldo.xanalog.pg)
 meas tran off_time when gap=0.1 fall=last from=114u
 let off_us = off_time*1e6 - 114
-print vout_before ready_before drop_vout_max_mv ready_after_drop restart_error_mv off_us
+print vout_before ready_before ready_again drop_vout_max_mv ready_after_drop restart_error_mv off_us
 .endc
 .end
