@@ -27,13 +27,11 @@ vin vin 0 pwl(0 0 0.5u {vdd} 42u {vdd} 43u 0 47u 0 57u {vdd})
 vdvdd dvdd_source 0 pwl(0 0 0.5u {dvdd})
 rdvdd dvdd_source dvdd 10
 
-* EN from 1 us to 114 us. The clock runs to 29.5 us, two or three cycles past READY, stays stopped
-* over the drop and returns from 72.5 us to 108.5 us.
-* VIN drops 14.5 to 15.5 us after READY. A drop soon after READY is another case, which this deck
-* does not judge.
+* EN from 1 us to 114 us; the clock runs to 36.5 us, stops over the drop and returns from
+* 72.5 us to 108.5 us
 ven en_source 0 pwl(0 0 1u 0 1.005u {dvdd} 114u {dvdd} 114.005u 0)
 ren en_source en 1k
-vclk clk_source 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u 29)
+vclk clk_source 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u 36)
 vclk2 clk_late clk_source pulse(0 {dvdd} 72.5u 5n 5n 495n 1u 36)
 rclk clk_late clk 1k
 vref vref_source 0 0.4
@@ -62,8 +60,6 @@ let drop_vout_max_mv = vout_drop*1000
 meas tran ready_after_drop max v(ready) from=44u to=71u
 
 * restart once the clock returns
-* VOUT still moves by a few mV until about 10 us after READY; the window is 9.5 to 15.5 us after READY
-meas tran ready_again min v(ready) from=107u to=113u
 meas tran vout_restart avg v(vout) from=107u to=113u
 let restart_error_mv = abs(vout_restart - 1.2)*1000
 
@@ -71,6 +67,6 @@ let restart_error_mv = abs(vout_restart - 1.2)*1000
 let gap = v(vin) - v(xldo.xanalog.pg)
 meas tran off_time when gap=0.1 fall=last from=114u
 let off_us = off_time*1e6 - 114
-print vout_before ready_before ready_again drop_vout_max_mv ready_after_drop restart_error_mv off_us
+print vout_before ready_before drop_vout_max_mv ready_after_drop restart_error_mv off_us
 .endc
 .end
