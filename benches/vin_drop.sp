@@ -15,8 +15,8 @@ vin_drop: VIN drops to 0 and returns with EN and DVDD high and the clock stopped
 .include ../cells/ldo_latch.sp
 .include ../cells/ldo_equalise.sp
 .include ../cells/ldo_discharge.sp
-* every node gets 1 gohm to ground, so nodes that float while VIN is away still converge
-.option rshunt=1e9
+* 1 Tohm from every node, so nodes that float while VIN is away still converge
+.option rshunt=1e12
 * trapezoidal integration takes fewer time points than gear on the search's edges
 .option method=trap
 .param vdd=1.8 dvdd=1.2
@@ -48,6 +48,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout) v(xldo.xanalog.pg) v(ready) v(en) i(vload)
 tran 10n 118u 0 50n uic
+wrdata vin_drop_waveform.txt v(vin) v(vout) v(xldo.xanalog.pg) v(ready) v(en)
 
 * before the drop
 meas tran vout_before avg v(vout) from=36u to=41u
