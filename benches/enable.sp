@@ -64,6 +64,16 @@ let overshoot_mv = (vout_peak - vout_final)*1000
 let iq_ua = -(supply_ua + logic_ua + load_ua)*1e6
 print vout_error_mv overshoot_mv iq_ua
 
+* output from READY to the end of the run
+let ready_at = ready_us
+meas tran ready_max max v(vout) from=$&ready_at to=50u
+meas tran ready_min min v(vout) from=$&ready_at to=50u
+let ready_error_mv = (ready_max - vout_final)*1000
+if (vout_final - ready_min)*1000 gt ready_error_mv
+  let ready_error_mv = (vout_final - ready_min)*1000
+end
+print ready_error_mv
+
 * output while EN is still low, over the supply ramp
 meas tran vout_off max v(vout) from=0 to=1u
 let off_ramp_mv = vout_off*1000

@@ -5,11 +5,20 @@ xmp VOUT PG VIN VIN sg13_hv_pmos w=2500u l=0.4u ng=250 $ 10 mA at 0.29 V drop wi
 
 * feedforward sink
 * The sink gate is cut from o1 while the pass is held off, so that the gate, most of o1's
-* capacitance in the search state, does not divide the search's integration gain. It is parked
-* at VIN meanwhile, where the preset leaves o1, so the release starts from the same charge.
+* capacitance in the search state, does not divide the search's integration gain.
+* Park the gate at vbs, near o1's level in regulation, once EN and bias_ok are high. The gate
+* holds several times o1's charge, so at run it sets where o1 starts. Parked at VIN it lifted
+* o1 to 0.91 V at VIN 1.8 V, the second stage then held pg up against the release sink while
+* the reference ramped, and the amplifier wound up. With EN or bias_ok low it stays at VIN, so
+* xmf1 still holds VOUT down while the supply ramps.
 xmf1 VOUT gf VSS VSS sg13_hv_nmos w=320u l=5u ng=16 $ 8x the second-stage input device, about 32 uA keeps the output pole above the crossover at 0.1 mA and 100 pF
 xmfs gf go O1 VSS sg13_hv_nmos w=40u l=0.45u ng=4 $ on in regulation; four times wider moved the phase margin at 10 mA and 100 pF by 0.1 degree
-xmfp gf go VIN VIN sg13_hv_pmos w=2u l=0.45u $ parks the sink gate at VIN before run
+xmfp gf go fp VIN sg13_hv_pmos w=2u l=0.45u $ parks the sink gate at VIN while held off
+xmfpe fp EN_V VIN VIN sg13_hv_pmos w=2u l=0.45u $ with EN low
+xmfpb fp BOK_V VIN VIN sg13_hv_pmos w=2u l=0.45u $ or with bias_ok low
+xmfn gf nh fn1 VSS sg13_hv_nmos w=2u l=0.45u $ parks the sink gate at vbs while held off
+xmfne fn1 EN_V fn2 VSS sg13_hv_nmos w=2u l=0.45u $ with EN high
+xmfnb fn2 BOK_V vbs VSS sg13_hv_nmos w=2u l=0.45u $ and bias_ok high
 
 * hold-off: pg at VIN unless en, run and bias_ok are all high
 xna1 nh EN_V VIN VIN sg13_hv_pmos w=0.5u l=0.45u $ nand3 pull-ups, minimum size
