@@ -54,9 +54,15 @@ xso sn vbs VSS VSS sg13_hv_nmos w=1.2u l=4u $ 0.6 uA offset, 1.2 times the stand
 xsn sn sn VSS VSS sg13_hv_nmos w=1u l=1u $ diode of the output mirror
 xsg PG sn VSS VSS sg13_hv_nmos w=8u l=1u ng=8 $ eight times the excess, pulls pg down on a dip
 * release sink: pulls pg down faster while the reference ramps, then hands over to the loop
-xmrs PG READY_VB rs1 VSS sg13_hv_nmos w=2u l=0.45u $ off once ready
+* Cut the sink once VOUT passes about 0.9 V rather than at READY. The loop balances its 12 uA
+* with o1, and a cut at READY dipped VOUT by up to 110 mV just as READY rose.
+xmrs PG READY_VB rs0 VSS sg13_hv_nmos w=2u l=0.45u $ off once ready
+xmrv rs0 vlo rs1 VSS sg13_hv_nmos w=2u l=0.45u $ off once VOUT is near its level
 xmrr rs1 RUN_V rs2 VSS sg13_hv_nmos w=2u l=0.45u $ off before run
 xmrb rs2 vbs VSS VSS sg13_hv_nmos w=24u l=4u $ 12 uA, so VOUT can rise at 1.2 V/us against cm2 and the loop follows the ramp
+xvr vlp READY_V VIN VIN sg13_hv_pmos w=1u l=0.45u $ no path once ready
+xvp vlo VOUT vlp VIN sg13_hv_pmos w=4u l=1u $ strong pull-up, trips near 0.9 V of VOUT at VIN 1.8 V
+xvn vlo VOUT VSS VSS sg13_hv_nmos w=0.5u l=2u $ weak
 
 xcm2a PG VOUT cap_cmim w=63.2u l=63.2u $ inner miller around the pass device, two halves of 6 pF under the largest mim device, 9 pF left 40 deg at ss with fast passives
 xcm2b PG VOUT cap_cmim w=63.2u l=63.2u
