@@ -54,15 +54,21 @@ xso sn vbs VSS VSS sg13_hv_nmos w=1.2u l=4u $ 0.6 uA offset, 1.2 times the stand
 xsn sn sn VSS VSS sg13_hv_nmos w=1u l=1u $ diode of the output mirror
 xsg PG sn VSS VSS sg13_hv_nmos w=8u l=1u ng=8 $ eight times the excess, pulls pg down on a dip
 * release sink: pulls pg down faster while the reference ramps, then hands over to the loop
-* Cut the sink once VOUT passes about 0.9 V rather than at READY. The loop balances its 12 uA
-* with o1, and a cut at READY dipped VOUT by up to 110 mV just as READY rose.
+* Cut the sink about 3.5 us after run (4.8 us at ss_cold), while the reference still ramps,
+* rather than at READY. The loop balances the sink's 12 uA with o1, and a cut at READY dipped
+* VOUT by up to 110 mV just as READY rose. A cut at a VOUT level came too early at VIN 1.5 V.
 xmrs PG READY_VB rs0 VSS sg13_hv_nmos w=2u l=0.45u $ off once ready
-xmrv rs0 vlo rs1 VSS sg13_hv_nmos w=2u l=0.45u $ off once VOUT is near its level
+xmrv rs0 cut rs1 VSS sg13_hv_nmos w=2u l=0.45u $ off once the delay has run out
 xmrr rs1 RUN_V rs2 VSS sg13_hv_nmos w=2u l=0.45u $ off before run
 xmrb rs2 vbs VSS VSS sg13_hv_nmos w=24u l=4u $ 12 uA, so VOUT can rise at 1.2 V/us against cm2 and the loop follows the ramp
-xvr vlp READY_V VIN VIN sg13_hv_pmos w=1u l=0.45u $ no path once ready
-xvp vlo VOUT vlp VIN sg13_hv_pmos w=4u l=1u $ strong pull-up, trips near 0.9 V of VOUT at VIN 1.8 V
-xvn vlo VOUT VSS VSS sg13_hv_nmos w=0.5u l=2u $ weak
+* sink delay, 5.1 us at tt
+xrd1 RUN_V rd1 VSS rhigh w=0.5u l=197u $ four segments of 640 kohm at tt
+xrd2 rd1 rd2 VSS rhigh w=0.5u l=197u
+xrd3 rd2 rd3 VSS rhigh w=0.5u l=197u
+xrd4 rd3 rd VSS rhigh w=0.5u l=197u
+xcd rd VSS cap_cmim w=36.5u l=36.5u $ 2 pF
+xcp cut rd VIN VIN sg13_hv_pmos w=1u l=2u $ long, the input passes its threshold slowly
+xcn cut rd VSS VSS sg13_hv_nmos w=0.5u l=2u
 
 xcm2a PG VOUT cap_cmim w=63.2u l=63.2u $ inner miller around the pass device, two halves of 6 pF under the largest mim device, 9 pF left 40 deg at ss with fast passives
 xcm2b PG VOUT cap_cmim w=63.2u l=63.2u
