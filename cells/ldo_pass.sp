@@ -54,21 +54,23 @@ xso sn vbs VSS VSS sg13_hv_nmos w=1.2u l=4u $ 0.6 uA offset, 1.2 times the stand
 xsn sn sn VSS VSS sg13_hv_nmos w=1u l=1u $ diode of the output mirror
 xsg PG sn VSS VSS sg13_hv_nmos w=8u l=1u ng=8 $ eight times the excess, pulls pg down on a dip
 * release sink: pulls pg down faster while the reference ramps, then hands over to the loop
-* Cut the sink about 3.5 us after run (4.8 us at ss_cold), while the reference still ramps,
-* rather than at READY. The loop balances the sink's 12 uA with o1, and a cut at READY dipped
-* VOUT by up to 110 mV just as READY rose. A cut at a VOUT level came too early at VIN 1.5 V.
+* Fade the sink out 3 to 5 us after run, while the reference still ramps, rather than cut it at
+* READY. The loop balances the sink's 12 uA with o1, and a cut at READY dipped VOUT by up to
+* 110 mV just as READY rose. A cut at a VOUT level came too early at VIN 1.5 V, and an rhigh delay
+* came 2.5 times earlier at ff_hot than at ss_cold. The delay uses the ramp's own rppd and MIM
+* devices, so it follows the ramp over the corners.
 xmrs PG READY_VB rs0 VSS sg13_hv_nmos w=2u l=0.45u $ off once ready
 xmrv rs0 cut rs1 VSS sg13_hv_nmos w=2u l=0.45u $ off once the delay has run out
 xmrr rs1 RUN_V rs2 VSS sg13_hv_nmos w=2u l=0.45u $ off before run
 xmrb rs2 vbs VSS VSS sg13_hv_nmos w=24u l=4u $ 12 uA, so VOUT can rise at 1.2 V/us against cm2 and the loop follows the ramp
-* sink delay, 5.1 us at tt
-xrd1 RUN_V rd1 VSS rhigh w=0.5u l=197u $ four segments of 640 kohm at tt
-xrd2 rd1 rd2 VSS rhigh w=0.5u l=197u
-xrd3 rd2 rd3 VSS rhigh w=0.5u l=197u
-xrd4 rd3 rd VSS rhigh w=0.5u l=197u
-xcd rd VSS cap_cmim w=36.5u l=36.5u $ 2 pF
+* sink delay, 3 us
+xrd1 RUN_V rd1 VSS rppd w=0.5u l=480u $ 250 kohm, as the ramp resistor
+xrd2 rd1 rd VSS rppd w=0.5u l=480u $ 250 kohm
+xcd1 rd VSS cap_cmim w=44.7u l=44.7u $ 3 pF
+xcd2 rd VSS cap_cmim w=44.7u l=44.7u $ 3 pF
 xcp cut rd VIN VIN sg13_hv_pmos w=1u l=2u $ long, the input passes its threshold slowly
-xcn cut rd VSS VSS sg13_hv_nmos w=0.5u l=2u
+xcn cut rd VSS VSS sg13_hv_nmos w=0.5u l=10u $ weak, so the sink fades over about 1 us
+xcc cut VSS cap_cmim w=25.8u l=25.8u $ 1 pF
 
 xcm2a PG VOUT cap_cmim w=63.2u l=63.2u $ inner miller around the pass device, two halves of 6 pF under the largest mim device, 9 pF left 40 deg at ss with fast passives
 xcm2b PG VOUT cap_cmim w=63.2u l=63.2u

@@ -5,8 +5,13 @@ xsp INP VIN REFR VSS sg13_hv_nmos w=10u l=0.45u $ always on, matches the fb swit
 xsf INN CAL_VB FB VSS sg13_hv_nmos w=10u l=0.45u $ fb to the amplifier in regulation
 xsc INN CAL_V VREF VSS sg13_hv_nmos w=10u l=0.45u $ reference to the fb input during the search
 
-* soft-start ramp, 1 us time constant
-xrr VREF REFR VSS rppd w=0.5u l=480u $ 250 kohm, rppd because the rhigh model gave nan with the ramp across it
+* soft-start ramp
+* The ramp is split by a 2 pF node so that it starts with zero slope. A single RC started at its
+* steepest while pg was still travelling from VIN to the pass threshold, and at ss_cold, -20 C
+* and 1 mA the amplifier wound up and VOUT overshot by 71 mV.
+xrr VREF rmid VSS rppd w=0.5u l=240u $ 125 kohm, rppd because the rhigh model gave nan with the ramp across it
+xrr2 rmid REFR VSS rppd w=0.5u l=240u $ 125 kohm
+xcmid rmid VSS cap_cmim w=36.5u l=36.5u $ 2 pF
 xcr REFR VSS cap_cmim w=51.6u l=51.6u $ 4 pF
 
 * bypass during the search and once ready
