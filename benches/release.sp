@@ -24,7 +24,7 @@ release: the last bit of the search, preset, run and READY as the trim logic tim
 * The run starts near the end of the last equalise pulse of the search (cycle 15 of the logic,
 * 17.9 us into the enable testbench) with the pass held off. Bit 0 is on trial until cycle 17, when the decision
 * sets the final code and the half step. Preset and cal low follow at cycle 18, run at 19 and
-* READY at 27, one clock period apart. A decision of 1 clears bit 0.
+* READY at 28, one clock period apart. A decision of 1 clears bit 0.
 .param trial={2*floor(code/2)+1}
 .param final={trial-decision}
 .csparam dvdd={dvdd}
@@ -43,7 +43,7 @@ vhalf half_s 0 pwl(0 0 1.6u 0 1.601u {dvdd})
 vcal cal_s 0 pwl(0 {dvdd} 2.6u {dvdd} 2.601u 0)
 vpreset preset_s 0 pwl(0 0 2.6u 0 2.601u {dvdd} 3.6u {dvdd} 3.601u 0)
 vrun run_s 0 pwl(0 0 3.6u 0 3.601u {dvdd})
-vready ready_s 0 pwl(0 0 11.6u 0 11.601u {dvdd})
+vready ready_s 0 pwl(0 0 12.6u 0 12.601u {dvdd})
 vt5 t5_s 0 {dvdd*floor(final/32)}
 vt4 t4_s 0 {dvdd*(floor(final/16)-2*floor(final/32))}
 vt3 t3_s 0 {dvdd*(floor(final/8)-2*floor(final/16))}
@@ -83,7 +83,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v(vin) v(ready) v(run) v(xldo.pg) v(xldo.da) v(xldo.db) v(xldo.xswitch.refr) v(xldo.fb)
 + v(xldo.xcore.gfv) v(xldo.xcore.vbn1) v(xldo.xcore.d2) v(xldo.xcore.cg) v(xldo.xpass.cut) i(vload)
-tran 5n 15.6u 0 50n
+tran 5n 16.6u 0 50n
 
 * held-off state at the start
 let held_faults = 0
@@ -103,14 +103,14 @@ let o1_drift_mv = (o1_preset - db_preset)*1000
 print o1_drift_mv
 
 * release and hand-over
-meas tran vout_final avg v(vout) from=15.1u to=15.6u
-meas tran vout_peak max v(vout) from=3.6u to=15.6u
-meas tran ready_max max v(vout) from=11.6u to=15.6u
-meas tran ready_min min v(vout) from=11.6u to=15.6u
-meas tran vout_at_ready find v(vout) at=11.6u
-meas tran pg_at_ready find v(xldo.pg) at=11.6u
-meas tran o1_at_ready find v(xldo.da) at=11.6u
-meas tran refr_at_ready find v(xldo.xswitch.refr) at=11.6u
+meas tran vout_final avg v(vout) from=16.1u to=16.6u
+meas tran vout_peak max v(vout) from=3.6u to=16.6u
+meas tran ready_max max v(vout) from=12.6u to=16.6u
+meas tran ready_min min v(vout) from=12.6u to=16.6u
+meas tran vout_at_ready find v(vout) at=12.6u
+meas tran pg_at_ready find v(xldo.pg) at=12.6u
+meas tran o1_at_ready find v(xldo.da) at=12.6u
+meas tran refr_at_ready find v(xldo.xswitch.refr) at=12.6u
 let overshoot_mv = (vout_peak - vout_final)*1000
 let ready_error_mv = (ready_max - vout_final)*1000
 if (vout_final - ready_min)*1000 gt ready_error_mv

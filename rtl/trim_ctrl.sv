@@ -20,7 +20,7 @@ module trim_ctrl (
     localparam logic [4:0] SEARCH_START  = 5'd5;
     localparam logic [4:0] HALF_START    = 5'd17;
     localparam logic [4:0] RELEASE_START = 5'd18;
-    localparam logic [4:0] READY_START   = 5'd27;
+    localparam logic [4:0] READY_START   = 5'd28;
 
     logic       armed;
     logic [1:0] sync;

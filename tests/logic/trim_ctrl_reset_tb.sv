@@ -127,7 +127,7 @@ module trim_ctrl_reset_tb;
         // reset with the clock stopped after ready
         en = 1'b1;
         bias_ok = 1'b1;
-        #(30 * PERIOD);
+        #(32 * PERIOD);
         check(ready === 1'b1, "ready before the clock stops");
         @(negedge clk);
         clock_on = 1'b0;

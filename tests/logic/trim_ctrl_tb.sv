@@ -5,9 +5,9 @@ module trim_ctrl_tb;
     localparam time PERIOD      = 1000;
     localparam time DECIDE_WAIT = 200;
     localparam time LATCH_CLEAR = 20;
-    // rising edges from en to ready: two in the synchroniser, then 27
-    localparam int  READY_EDGE  = 29;
-    localparam int  LAST_EDGE   = 32;
+    // rising edges from en to ready: two in the synchroniser, then 28
+    localparam int  READY_EDGE  = 30;
+    localparam int  LAST_EDGE   = 33;
 
     // span in tenths of a unit: corrections of -62 to 64 units, widened by half an LSB each side
     localparam int  SPAN_LOW    = -630;
@@ -139,7 +139,7 @@ module trim_ctrl_tb;
         half_x   = k >= 17;
         preset_x = k == 18;
         run_x    = k >= 19;
-        ready_x  = k >= 27;
+        ready_x  = k >= 28;
         return {run_x, cal_x, eq_x, strobe_x, half_x, preset_x, ready_x};
     endfunction
 
