@@ -22,9 +22,9 @@ release: the last bit of the search, preset, run and READY as the trim logic tim
 .param vdd=1.8 dvdd=1.2 iload=0.1m cload=1f code=32 decision=1
 
 * The run starts near the end of the last equalise pulse of the search (cycle 15 of the logic,
-* 17.9 us into the enable testbench) with the pass held off. Bit 0 is on trial until cycle 17, when the decision
-* sets the final code and the half step. Preset and cal low follow at cycle 18, run at 19 and
-* READY at 28, one clock period apart. A decision of 1 clears bit 0.
+* 17.9 us into the enable testbench) with the pass held off. Bit 0 is on trial until cycle 17,
+* when the decision sets the final code and the half step. Preset and cal low follow at cycle 18,
+* run at 19 and READY at 28, one clock period apart. A decision of 1 clears bit 0.
 .param trial={2*floor(code/2)+1}
 .param final={trial-decision}
 .csparam dvdd={dvdd}

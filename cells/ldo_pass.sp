@@ -8,8 +8,8 @@ xmp VOUT PG VIN VIN sg13_hv_pmos w=2500u l=0.4u ng=250 $ 10 mA at 0.29 V drop wi
 * capacitance in the search state, does not divide the search's integration gain.
 * Park the gate at vbs, near o1's level in regulation, once EN and bias_ok are high. The gate
 * holds several times o1's charge, so at run it sets where o1 starts. Parked at VIN it lifted
-* o1 to 0.91 V at VIN 1.8 V, the second stage then held pg up against the release sink while
-* the reference ramped, and the amplifier wound up. With EN or bias_ok low it stays at VIN, so
+* o1 to 0.91 V (release testbench, ss_cold, VIN 1.8 V), the second stage then held pg up against
+* the release sink while the reference ramped, and the amplifier wound up. With EN or bias_ok low it stays at VIN, so
 * xmf1 still holds VOUT down while the supply ramps.
 xmf1 VOUT gf VSS VSS sg13_hv_nmos w=320u l=5u ng=16 $ 8x the second-stage input device, about 32 uA keeps the output pole above the crossover at 0.1 mA and 100 pF
 xmfs gf go O1 VSS sg13_hv_nmos w=40u l=0.45u ng=4 $ on in regulation; four times wider moved the phase margin at 10 mA and 100 pF by 0.1 degree
@@ -56,8 +56,8 @@ xsg PG sn VSS VSS sg13_hv_nmos w=8u l=1u ng=8 $ eight times the excess, pulls pg
 * release sink: pulls pg down faster while the reference ramps, then hands over to the loop
 * Fade the sink out 3 to 5 us after run, while the reference still ramps, rather than cut it at
 * READY. The loop balances the sink's 12 uA with o1, and a cut at READY dipped VOUT by up to
-* 110 mV just as READY rose. A cut at a VOUT level came too early at VIN 1.5 V, and an rhigh delay
-* came 2.5 times earlier at ff_hot than at ss_cold. The delay uses the ramp's own rppd and MIM
+* 110 mV just as READY rose (release testbench, ss_cold). A cut at a VOUT level came too early at
+* VIN 1.5 V, and an rhigh delay came 2.5 times earlier at ff_hot than at ss_cold. The delay uses the ramp's own rppd and MIM
 * devices, so it follows the ramp over the corners.
 xmrs PG READY_VB rs0 VSS sg13_hv_nmos w=2u l=0.45u $ off once ready
 xmrv rs0 cut rs1 VSS sg13_hv_nmos w=2u l=0.45u $ off once the delay has run out

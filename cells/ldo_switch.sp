@@ -7,8 +7,8 @@ xsc INN CAL_V VREF VSS sg13_hv_nmos w=10u l=0.45u $ reference to the fb input du
 
 * soft-start ramp
 * The ramp is split by a 2 pF node so that it starts with zero slope. A single RC started at its
-* steepest while pg was still travelling from VIN to the pass threshold, and at ss_cold, -20 C
-* and 1 mA the amplifier wound up and VOUT overshot by 71 mV.
+* steepest while pg was still travelling from VIN to the pass threshold, and the amplifier wound
+* up (release testbench, ss_cold, 1 mA, 100 pF: 71 mV of overshoot).
 xrr VREF rmid VSS rppd w=0.5u l=240u $ 125 kohm, rppd because the rhigh model gave nan with the ramp across it
 xrr2 rmid REFR VSS rppd w=0.5u l=240u $ 125 kohm
 xcmid rmid VSS cap_cmim w=36.5u l=36.5u $ 2 pF
