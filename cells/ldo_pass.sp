@@ -5,11 +5,20 @@ xmp VOUT PG VIN VIN sg13_hv_pmos w=2500u l=0.4u ng=250 $ 10 mA at 0.29 V drop wi
 
 * feedforward sink
 * The sink gate is cut from o1 while the pass is held off, so that the gate, most of o1's
-* capacitance in the search state, does not divide the search's integration gain. It is parked
-* at VIN meanwhile, where the preset leaves o1, so the release starts from the same charge.
+* capacitance in the search state, does not divide the search's integration gain.
+* Park the gate at vbs, near o1's level in regulation, once EN and bias_ok are high. The gate
+* holds several times o1's charge, so at run it sets where o1 starts. Parked at VIN it lifted
+* o1 to 0.91 V (release testbench, ss_cold, VIN 1.8 V), the second stage then held pg up against
+* the release sink while the reference ramped, and the amplifier wound up. With EN or bias_ok low it stays at VIN, so
+* xmf1 still holds VOUT down while the supply ramps.
 xmf1 VOUT gf VSS VSS sg13_hv_nmos w=320u l=5u ng=16 $ 8x the second-stage input device, about 32 uA keeps the output pole above the crossover at 0.1 mA and 100 pF
 xmfs gf go O1 VSS sg13_hv_nmos w=40u l=0.45u ng=4 $ on in regulation; four times wider moved the phase margin at 10 mA and 100 pF by 0.1 degree
-xmfp gf go VIN VIN sg13_hv_pmos w=2u l=0.45u $ parks the sink gate at VIN before run
+xmfp gf go fp VIN sg13_hv_pmos w=2u l=0.45u $ parks the sink gate at VIN while held off
+xmfpe fp EN_V VIN VIN sg13_hv_pmos w=2u l=0.45u $ with EN low
+xmfpb fp BOK_V VIN VIN sg13_hv_pmos w=2u l=0.45u $ or with bias_ok low
+xmfn gf nh fn1 VSS sg13_hv_nmos w=2u l=0.45u $ parks the sink gate at vbs while held off
+xmfne fn1 EN_V fn2 VSS sg13_hv_nmos w=2u l=0.45u $ with EN high
+xmfnb fn2 BOK_V vbs VSS sg13_hv_nmos w=2u l=0.45u $ and bias_ok high
 
 * hold-off: pg at VIN unless en, run and bias_ok are all high
 xna1 nh EN_V VIN VIN sg13_hv_pmos w=0.5u l=0.45u $ nand3 pull-ups, minimum size
@@ -45,9 +54,23 @@ xso sn vbs VSS VSS sg13_hv_nmos w=1.2u l=4u $ 0.6 uA offset, 1.2 times the stand
 xsn sn sn VSS VSS sg13_hv_nmos w=1u l=1u $ diode of the output mirror
 xsg PG sn VSS VSS sg13_hv_nmos w=8u l=1u ng=8 $ eight times the excess, pulls pg down on a dip
 * release sink: pulls pg down faster while the reference ramps, then hands over to the loop
-xmrs PG READY_VB rs1 VSS sg13_hv_nmos w=2u l=0.45u $ off once ready
+* Fade the sink out 3 to 5 us after run, while the reference still ramps, rather than cut it at
+* READY. The loop balances the sink's 12 uA with o1, and a cut at READY dipped VOUT by up to
+* 110 mV just as READY rose (release testbench, ss_cold). A cut at a VOUT level came too early at
+* VIN 1.5 V, and an rhigh delay came 2.5 times earlier at ff_hot than at ss_cold. The delay uses the ramp's own rppd and MIM
+* devices, so it follows the ramp over the corners.
+xmrs PG READY_VB rs0 VSS sg13_hv_nmos w=2u l=0.45u $ off once ready
+xmrv rs0 cut rs1 VSS sg13_hv_nmos w=2u l=0.45u $ off once the delay has run out
 xmrr rs1 RUN_V rs2 VSS sg13_hv_nmos w=2u l=0.45u $ off before run
 xmrb rs2 vbs VSS VSS sg13_hv_nmos w=24u l=4u $ 12 uA, so VOUT can rise at 1.2 V/us against cm2 and the loop follows the ramp
+* sink delay, 3 us
+xrd1 RUN_V rd1 VSS rppd w=0.5u l=480u $ 250 kohm, as the ramp resistor
+xrd2 rd1 rd VSS rppd w=0.5u l=480u $ 250 kohm
+xcd1 rd VSS cap_cmim w=44.7u l=44.7u $ 3 pF
+xcd2 rd VSS cap_cmim w=44.7u l=44.7u $ 3 pF
+xcp cut rd VIN VIN sg13_hv_pmos w=1u l=2u $ long, the input passes its threshold slowly
+xcn cut rd VSS VSS sg13_hv_nmos w=0.5u l=10u $ weak, so the sink fades over about 1 us
+xcc cut VSS cap_cmim w=25.8u l=25.8u $ 1 pF
 
 xcm2a PG VOUT cap_cmim w=63.2u l=63.2u $ inner miller around the pass device, two halves of 6 pF under the largest mim device, 9 pF left 40 deg at ss with fast passives
 xcm2b PG VOUT cap_cmim w=63.2u l=63.2u
