@@ -83,7 +83,7 @@ datasheet:
 
 # core-seconds of each bench in the last whole run of signoff/ldo.toml, for the README
 run-time:
-	python3 doc/run_time.py build/signoff/ldo
+	python3 doc/run_time.py build/signoff/ldo_core build/signoff/ldo
 
 .PHONY: datasheet run-time
 

@@ -31,6 +31,10 @@ def run_folders(folder):
     for log in sorted([*folder.rglob("run.log"), *folder.rglob("command.log")]):
         run = log.parent
         parts = run.relative_to(folder).parts
+
+        # a fault's own run.log is the summary of its nested run, whose ngspice runs lie below it
+        if len(parts) == 2 and parts[0] == "faults":
+            continue
         if len(parts) < 3 or parts[-3] != "spec":
             raise RunTimeError(f"{log}: outside a spec/BENCH/RUN folder")
         found.append(("/".join(parts[:-3]) or "sign-off", parts[-2], run))

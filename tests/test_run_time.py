@@ -149,3 +149,11 @@ def test_script_prints_the_table(folder):
                             text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert "| ldo | sign-off | enable | 2 | 390 |" in result.stdout
+
+
+def test_a_faults_own_summary_log_is_not_a_run(run_time, folder):
+    make_run(folder, "faults/noise_fault/run/spec/noise/tt", START, 700)
+    summary = folder / "faults" / "noise_fault" / "run.log"
+    summary.write_text("SIGNOFF FAIL ldo (not signed off)\n")
+    text = run_time.markdown([folder], "a test folder")
+    assert "| ldo | faults/noise_fault/run | noise | 1 | 700 |" in text
