@@ -13,8 +13,9 @@ trim_dac: span and step of the trim dac referred to the amplifier input
 .include ../cells/ldo_divider.sp
 .include ../cells/ldo_latch.sp
 .include ../cells/ldo_equalise.sp
-* 1 Tohm from every node, so nodes that float while the regulator is off still converge
-.option rshunt=1e12
+* 0.1 Tohm from every node: with 1 Tohm code 1 found no operating point at ss_cold and -20 C,
+* and at tt 0.1 Tohm moved the span by 0.01 mV and each step by under 0.002 LSB
+.option rshunt=1e11
 .param vdd=1.8 dvdd=1.2 code=32 half=0 iload=1m
 
 * supplies and reference
