@@ -3,7 +3,7 @@ runnel-quiet datasheet
 
 runnel-quiet is a capacitor-free low-dropout regulator for IHP SG13G2. It delivers 1.2 V at 0.1 to 10 mA into 0 to 100 pF from a 1.5 to 2.0 V supply, for the low-noise analog front end of a wearable ECG and bio-impedance chip. Its main figure is the integrated output noise from 10 Hz to 100 kHz, taken with a noiseless reference.
 
-The loop is a three-stage amplifier around an sg13_hv PMOS pass device, compensated by AC boosting and active feedback (ACB-AFFC). A PMOS-input error amplifier with a mirror load drives the second stage and, through Cm, its AC-boost path. Ca feeds VOUT back into the common-gate node of the mirror, and a feedforward sink forms a push-pull output with the pass device. The divider sets RF1 at twice RF2, with CF1 (0.1 pF) across RF1. At every enable the regulator holds its pass device off, trims the offset of its error amplifier with a 6-bit steering DAC and a successive-approximation search decided by a StrongARM latch, and then releases the output. The loop and its equations are given in Regulator loop, and the trim in Offset trim.
+The loop is a three-stage amplifier around an sg13_hv PMOS pass device, compensated by AC boosting and active feedback (ACB-AFFC). A PMOS-input error amplifier with a mirror load drives the second stage and, through Cm, its AC-boost path. Ca feeds VOUT back into the common-gate node of the mirror, and a feedforward sink forms a push-pull output with the pass device. The divider sets RF1 at twice RF2, with CF1 (1 pF) across RF1. At every enable the regulator holds its pass device off, trims the offset of its error amplifier with a 6-bit steering DAC and a successive-approximation search decided by a StrongARM latch, and then releases the output. The loop and its equations are given in Regulator loop, and the trim in Offset trim.
 
 Pins
 ----
@@ -90,7 +90,7 @@ The slow corner uses the high-resistance passives (wcs) and the fast corner the 
 Enable sequence
 ---------------
 
-While EN is low the pass gate is held at VIN, the bias block is off and a pull-down driven from DVDD holds VOUT near ground. When EN rises the bias block starts. Once its bias_ok output is high, the trim logic leaves reset through a two-flop synchroniser and counts clock cycles. The sequence below is counted in cycles of CLK from that release.
+While EN is low the pass gate is held at VIN, the bias block is off, and VOUT is held near ground by a pull-down driven from DVDD and by a clamp whose gate is held at VIN. The clamp also holds VOUT while VIN rises with DVDD absent or with EN low, and it is released when run rises. When EN rises the bias block starts. Once its bias_ok output is high, the trim logic leaves reset through a two-flop synchroniser and counts clock cycles. The sequence below is counted in cycles of CLK from that release.
 
 .. list-table::
    :header-rows: 1
@@ -113,10 +113,10 @@ While EN is low the pass gate is held at VIN, the bias block is off and a pull-d
      - o1 is lifted to the side that keeps the pass device off.
    * - Release
      - from 19
-     - The output is released, and the amplifier's reference input ramps from 0 V through the soft-start resistor (1 us time constant).
+     - The output is released, and the amplifier's reference input ramps from 0 V through the soft-start network (two RC sections, so that the ramp starts with zero slope). A 12 uA release sink pulls the pass gate and fades out 3 to 5 us after run.
    * - READY
-     - from 24
-     - READY is asserted, the soft-start resistor is shorted and the slew-rate enhancer is enabled. CLK may be stopped.
+     - from 28
+     - READY is asserted, the soft-start network is bypassed and the slew-rate enhancer is enabled. CLK may be stopped.
 
 When EN falls the logic is reset asynchronously and the VIN-domain hold-off acts without the clock. A VIN drop with EN high also resets the sequence through bias_ok, so a new search runs once the clock returns. The enable transient in Characteristic curves shows the search, READY and the output.
 
@@ -125,7 +125,7 @@ When EN falls the logic is reset asynchronously and the VIN-domain hold-off acts
 Records outside the sign-off run
 --------------------------------
 
-These figures come from records that take too long for the sign-off run; each is described in Offset trim or in Model of offset, trim residue and noise.
+These figures come from records that take too long for the sign-off run; each is described in Offset trim or in Model of offset, trim residue and noise. They were run before the third landing's review, with the 1 Gohm node shunt, the earlier release and READY at cycle 24, and were not run again, so they describe the earlier circuit.
 
 - Output error after the trim at the corner's own supply (VIN 1.5 V at ss_cold, 2.0 V at ff_hot), 0.1 mA, four seeded samples at each corner: 0.26 to 2.20 mV, at most 8 (`make release-signs`, 2026-12-25).
 - Trim search against the DC null code, eight fixed-seed samples at each of tt, ss_cold and ff_hot, VIN 1.8 V, 1 mA: 23 of 24 within one code of the null, one two codes off; output error after trim -2.05 to 2.90 mV (`make null-sweep`, 2026-12-25).
@@ -134,13 +134,14 @@ These figures come from records that take too long for the sign-off run; each is
 Known limitations
 -----------------
 
-- With EN low, a supply ramp of VIN and DVDD in 0.5 us lifts VOUT by up to 344 mV (ff_hot, 0.1 mA, no load capacitance), against the 100 mV of the project's off rows: below about 0.8 V of VIN no VIN-domain gate holds the pass gate while the pass device already conducts. Ramps of 10 us and longer with DVDD absent stay under 100 mV (row off_without_dvdd).
+- With EN low, a supply ramp of VIN and DVDD in 0.5 us draws up to 2.5 mA from VIN for about 0.2 us, which the pass device conducts into the output clamp until the hold-off has lifted its gate (probe of the supply_ramp bench at ss_cold and ff_hot, VIN 2.0 V, 2026-12-25). VOUT stays within 54.9 mV (ff_hot, VIN 2.0 V, 0.1 mA, no load capacitance) (row off_during_supply_ramp).
+- Supply rejection falls with the loop gain above a few kHz. Above about 1 MHz no output capacitor holds VOUT, so VIN ripple reaches the output almost whole, with up to 1.9 dB of gain near 1.26 MHz at 10 mA (the supply-rejection plot, 10 Hz to 10 MHz at 0.1 and 10 mA). At trim codes 0 and 63 the low-frequency rejection levels off well below that of mid-scale.
 - The search latch's input-referred offset is 1.2 to 1.9 mV sigma over the corners, over the 0.8 mV that its row asks for. Referred to the amplifier input through the search gain of 17 to 21 at tt, it is 0.06 to 0.07 mV sigma there against an LSB of 0.6 mV, and every search of the null-code sweep ended within one code of its null.
 
 Drawn core
 ----------
 
-The core (error amplifier with its trim DAC, second stage, Ca and Cm) is drawn by layout/ldo_core.py with a common-centroid input pair. Every row of the regulator simulates its extraction, and the other blocks are simulated from their schematics with estimated wire loads.
+The core (error amplifier with its trim DAC, second stage, Ca and Cm) is drawn by layout/ldo_core.py with a common-centroid input pair. The DAC's unit fingers (0.75/18 um) stand in one array of four-finger slots. Bits 5 to 2 are placed point-symmetric about its centre, while bit 1 and the slot that holds bit 0 and both half-step fingers face each other across it and are not. The tail's two halves (l = 4 um) are drawn above and below the array, so they share its centroid, but they are not matched to the units. On the extraction the half step is 0.499 LSB and the middle step 0.999 LSB (trim_dac bench at tt and 27 C). Every row of the regulator simulates the extraction, and the other blocks are simulated from their schematics with estimated wire loads.
 
 .. figure:: layout.png
    :width: 70%

@@ -125,7 +125,7 @@ The first landing was reviewed from one clean-clone run of the sign-off, the run
    * - R3
      - After release at ss_cold with 100 pF VOUT peaked at 1.333 V. VOUT rose to 159 mV while EN was low during the supply ramp, and to 382 mV while VIN returned after a drop.
      - serious
-     - The release sink is 12 uA, so the Miller-limited slew of VOUT exceeds the reference ramp's and o1 no longer saturates. A DVDD-driven pull-down (ldo_discharge) holds VOUT low while run is low, which mends the return after a drop. The supply-ramp case is not mended: below about 0.8 V of VIN no VIN-domain gate holds the pass gate while the pass device already conducts.
+     - The release sink is 12 uA, so the Miller-limited slew of VOUT exceeds the reference ramp's and o1 no longer saturates. A DVDD-driven pull-down (ldo_discharge) holds VOUT low while run is low, which mends the return after a drop. The supply-ramp case was not mended then, and the cause given at the time (no VIN-domain gate holding the pass gate below about 0.8 V of VIN) was wrong. It is mended at its cause in N3 below.
      - row release_overshoot (24.6 mV worst); row off_after_vin_drop (36.2 mV worst); row off_during_supply_ramp (344 mV worst, missed after three attempts, pending); clean-clone run of 2026-12-25.
    * - R4
      - Undershoot of 171 mV at ss_cold 85 C.
@@ -193,3 +193,63 @@ The records outside the sign-off run (Offset trim) were run at every corner on 2
      - The search_capacitance bench drives o1 against drain B in the search state and gives 1.50 pF at 100 kHz and 1.82 pF at 10 kHz at tt, which puts the gain at 17 to 21 and agrees with the model. The latch bench now loads drain A with 1.5 pF.
      - record search_capacitance (Offset trim, Search gain).
 
+
+Review of the third landing
+---------------------------
+
+The third landing was reviewed from the run folders of a clean-clone run of the sign-off on commit b1d2432 and from short runs outside it. It found the release, the hand-over to READY and the off states unjudged at conditions that no row looked at, and the run too long for the conditions that were missing. Each finding below was mended at its cause or is listed in signoff/pending with its best figure. The figures in the last column are those of the clean-clone run named in the README unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - The release overshot at high VIN at the slow, cold corner: 118.5 mV at ss_cold, 0.1 mA, VIN 1.8 V, and 153 to 211 mV over the eight mismatch samples at 1 mA. release_overshoot ran at each corner's own supply only.
+     - serious
+     - At run the feedforward sink's gate, parked at VIN, shared its charge with o1 and set it at 0.91 V (VIN 1.8 V) and 1.04 V (2.0 V) against 0.72 V in regulation. The second stage then held pg near VIN while the reference ramp was at its steepest, and the amplifier wound up. The gate is now parked at vbs once EN and bias_ok are high, and the ramp has two sections, so it starts with zero slope (Design failures, Release overshoot at VIN 1.8 and 2.0 V).
+     - row release_overshoot on the new release bench at VIN 1.5, 1.8 and 2.0 V, 0.1 and 1 mA, 0 and 100 pF, -20 and 85 C, every corner: worst 19.29 mV (ff_hot, 1 mA, 100 pF, -20 C, VIN 2.0 V) over 72 runs; row release_overshoot_samples on the eight samples of output_error at each corner: 1.31 to 12.67 mV over the 24 runs at VIN 1.8 V and 1 mA.
+   * - N2
+     - About 0.3 us after READY, VOUT dipped to 1.038 to 1.118 V in every enable run and recovered in about 2 us, while READY tells the chip that the output is in regulation.
+     - serious
+     - The 12 uA release sink was cut at READY while the loop held o1 0.17 V high to balance it. The ramp bypass and the enhancer's enable made no visible step. The sink now fades out 3 to 5 us after run through an rppd and MIM delay, and READY rises at cycle 28 of the logic, 9 us after run (Design failures, VOUT dipped after READY).
+     - new row ready_error (largest abs(VOUT - final) from READY to the end of the run, at most 8 mV) at the conditions of N1: worst 3.74 mV (ss_cold, 1 mA, no load capacitor, 85 C, VIN 2.0 V) over 72 runs; row ready_error_samples on the samples: 2.16 to 5.34 mV over the 24 runs.
+   * - N3
+     - During a 0.5 us supply ramp with EN low VOUT rose to 594 mV at ss_cold and VIN 1.8 V and 724 mV at 2.0 V, and the recorded cause (drain junction, no gate below 0.8 V) was wrong.
+     - serious
+     - Cm2 ties pg to VOUT, and three currents lift the pair against the light load: the pass device's coupling before anything conducts, the pass channel at ff_hot, and Cm2's displacement current once the hold-off lifts pg. A 2 mm clamp on VOUT in ldo_discharge, whose gate is held at VIN while run is low, and 15 pF on VOUT hold it (Design failures, Output rises while EN is low during a fast supply ramp). The clamp is off in regulation and leaks 10.7 nA at ff_hot and 85 C. Copies of the loop, noise, psrr and load_step benches before and after the clamp at tt and at each row's worst corner moved phase margin by 0.05 degrees, noise and PSRR by less than 0.001, and undershoot by 0.7 to 1.1 mV.
+     - row off_during_supply_ramp on the new supply_ramp bench at VIN 1.5, 1.8 and 2.0 V, 0.1 mA, 0 and 100 pF, every corner: 20.0 to 54.9 mV over 18 runs, worst at ff_hot, VIN 2.0 V, no load capacitor.
+   * - N4
+     - off_without_dvdd was judged at 1 mA with 100 pF. At 0.1 mA without a capacitor the 10 us ramp lifted VOUT to 135.8 mV at ff_hot.
+     - serious
+     - The power_up bench takes the load current and capacitance as parameters, and the clamp of N3 holds VOUT, since run_v is low without DVDD.
+     - rows off_without_dvdd and hold_off_without_dvdd at 0.1 mA, 0 and 100 pF: off_without_dvdd 18.8 to 44.8 mV (worst at ff_hot, no load capacitor), hold_off_without_dvdd 1.78 to 2.38 mV.
+   * - N5
+     - CF1 gave lag: the divider's pole lay below its zero (divider_phase_deg -5.3 to -7.4 degrees).
+     - moderate
+     - The tap's pole over its zero is 3 CF1/(CF1 + Cfb), so the specification's 3 needs no capacitance on fb, and about 0.3 pF of the amplifier's gate and the units' bodies sit there. CF1 is now 1 pF, which gives a lead and 3 to 4 degrees more phase margin (Design failures, Divider lead became a lag). The row stays open.
+     - new row divider_ratio (loop bench, the fit of v(fb)/v(vout) from 0.1 to 30 MHz): 2.27 to 2.39 with CF1 at 1 pF (0.62 to 0.77 with 0.1 pF), missed and listed in signoff/pending.
+   * - N6
+     - The quiescent current was given at typical only, and moves by tens of percent over the corners.
+     - minor
+     - A stretch row prints it at ss_cold and ff_hot at 0.1 mA, and the datasheet tables all three corners. The figures of the review (93.3, 69.8 and 122.2 uA) carried the node shunt's current (N8).
+     - rows quiescent and quiescent_corners: 80.9 uA at tt (limit 100 uA), 55.4 uA at ss_cold and 107.0 uA at ff_hot.
+   * - N7
+     - The documents claimed that the DAC units and the tail form one matched array, while the tail halves (l = 4 um) frame the DAC (l = 18 um), and bit 1 and the half-step slot break the DAC's point symmetry.
+     - minor
+     - The layout script and the datasheet now say what is drawn. The array was not redrawn. The half step of 0.45 to 0.47 LSB quoted by the review came from runs with the 1 Gohm shunt (N8).
+     - row trim_lsb and the trim_dac bench: half step 0.499 LSB and middle step 0.999 LSB at tt and 27 C, trim_lsb 0.712 mV at ff_hot and 85 C.
+   * - N8
+     - Five decks set a 1 Gohm shunt on every node, and ldo_bias, ldo_latch, ldo_equalise, ldo_discharge and o1's route carried no wire estimate.
+     - moderate
+     - The shunt was not harmless. It added about 12.3 uA to the quiescent current at tt, bent the DAC and moved the release by 18 mV (Design failures, Node shunt counted as quiescent current). Every deck now sets 1 Tohm, and trim_dac 0.1 Tohm, since at 1 Tohm code 1 found no operating point at ss_cold and -20 C. The blocks carry wire estimates, 25 fF on o1 among them, which left the search's code and output error at tt unchanged.
+     - one run of enable and of trim_dac at tt at each shunt on 2026-12-25: quiescent 93.3 against 81.0 uA, half step 0.46 against 0.50 LSB, middle step 1.18 against 1.00 LSB, code 32 at both.
+   * - N9
+     - The whole run took 1518 s, the enable bench about 6,500 of its 10,600 core-seconds, and the conditions of N1 to N4 did not fit as more enable runs.
+     - moderate
+     - The release bench starts from the held-off state after the search (code and last decision through the real shifters) and runs 16.6 us, and the supply_ramp bench 3 us. The enable bench lost its runs at 100 pF. vin_drop was not shortened, since each cut changed what its rows judge (Design failures, vin_drop made shorter). Each run prints its start, and `make run-time` tables each bench's share.
+     - the README's run-time table: 2937 s and 21,291 core-seconds on this machine, enable 9,788 (30 runs), release 2,315 (72 runs), vin_drop 1,888 (3 runs), supply_ramp 255 (18 runs); over the 30 minutes and 12,000 core-seconds, and listed in signoff/pending.

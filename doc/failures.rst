@@ -36,8 +36,14 @@ Simulation
 Operating points that did not converge
    With the bias block's bias_ok driving the hold-off gate, dynamic gmin, true gmin and source stepping all failed, and the benches took their operating point from a 100 us power-up transient that ngspice repeated before every analysis. About one run in eight stopped with 'timestep too small', and a loop run took 455 s. With ideal VIN-level logic in place of the level shifters the operating point still failed, so the shifters were not the cause. During gmin stepping the 0.25 uA bias_ok branch stays at ground until the last steps, so the hold-off must release the whole loop in one step. Fix: each deck solves once with the hold-off device shrunk, copies every inner net into a nodeset and solves the unchanged circuit from there, then checks the released state. The 1 Gohm node shunt held the AC-boost gate 14 mV below its reference through the 2.4 Mohm string and is now 1 Tohm. The enable and power-up decks start from a supply ramp and need no operating point.
 
+Node shunt counted as quiescent current
+   Five decks set a 1 Gohm shunt on every node so that nodes without a DC path converge. The enable deck has about 4,800 nodes, and their shunts drew about 12.3 uA from VIN and DVDD that the deck counted as quiescent current (93.3 uA at tt against 81.0 uA at 1 Tohm). About 1 nA left each DAC source node whatever its weight, so the middle step read 1.18 LSB and the half step 0.46 LSB against 1.00 and 0.50 LSB at 1 Tohm, and the release at ss_cold and 1.8 V overshot 118.1 mV against 100.5 mV in the same release deck before its fix. Fix: every deck sets 1 Tohm, except trim_dac, where code 1 then found no operating point at ss_cold and -20 C in the clean-clone run of commit 21e3f8f. It sets 0.1 Tohm, which at tt moved the span by 0.01 mV and each step by under 0.002 LSB against 1 Tohm. The release deck at 10 Tohm gave the same overshoot and READY error within 0.02 mV.
+
 Ramp resistor in rhigh gave nan
    With 0.4 V across the 500 kohm rhigh ramp resistor, the operating point ended with nan on every node. Fix: 250 kohm of rppd with 4 pF.
+
+vin_drop made shorter (not kept)
+   The vin_drop bench runs two whole enable sequences and was the longest single run. Three cuts changed what its rows judge or saved little. A drop 3.5 us after READY lifted VOUT to 176.9 mV at ss_cold as VIN returned, against 36.2 mV with the drop 14.5 us after READY. A restart window 4.5 us after READY read 1.90 mV against 0.99 mV 9.5 us after it, because VOUT still creeps by about 0.1 mV/us with the clock running. Stopping the first clock seven cycles earlier saved about 5% of the time points. The deck keeps its timing, and a real cut would need a deck that starts from the regulated state.
 
 Latch bench stopped with timestep too small
    6 of the latch bench's 24 runs stopped with 'timestep too small' at the strobe node 20 to 50 ns after a rising strobe, as the latch regenerated. A strobe load, the level shifter as driver, no node shunts and a 2 ns step limit each moved the stop elsewhere. Fix: the bench tightens chgtol to 1e-16 and abstol to 1e-13. At tt all 8 runs then completed, seed 1 among them, and the other seven moved by at most 0.24 mV. Every run of the later record at three corners completed.
@@ -60,8 +66,17 @@ Undershoot at ss
 Release overshoot at ss_cold
    At ss_cold, 0.1 mA and 100 pF the output peaked 97 to 134 mV above its final value after release. The 12 kohm load and the 1 us reference ramp ask VOUT to rise at 1.2 V/us, while the pass-gate sinks (8 uA during the release and 1.9 uA from the second stage) slew pg against the 9 pF Miller capacitor at about 1.1 V/us, so o1 saturated near 0.1 V and recovered only after VOUT had passed its target. A 24 uA release sink held o1 high against the sink and left a 125 mV dip when READY turned the sink off, and 6 pF from VIN to pg delayed the pass device's turn-on and gave 99 mV. Fix: a 12 uA release sink. `signoff sim signoff/ldo.toml enable --corner tt,ss_cold,ff_hot --samples 0` gave 4.8 to 16.5 mV (worst at ff_hot, 100 pF).
 
-Output rises while EN is low during a fast supply ramp (open)
-   In the enable deck VIN and DVDD rise in 0.5 us with EN low. Below about 0.8 V of VIN no VIN-domain gate can hold pg at VIN, while the 2.5 mm pass device already conducts, and 1 pF of drain junction couples the ramp onto VOUT. The output reached 171 to 411 mV (tt, ss_cold and ff_hot, 0.1 and 1 mA, worst at tt with no load capacitance). A pull-down on VOUT driven from DVDD while run is low (ldo_discharge), a 40 um hold-off device with a pull-down on its gate, and 3 to 8 pF from VIN to pg each left the worst case above 300 mV in copies of that run, and the whole run gave 152 to 314 mV with the final pull-down (200 to 344 mV on the clean-clone run of 2026-12-25, after Cm2 went to 12 pF). It stays listed in signoff/pending.
+Release overshoot at VIN 1.8 and 2.0 V
+   With the 12 uA release sink the release bench still gave 100.5 mV at ss_cold and VIN 1.8 V (4.0 mV at 1.5 V, 32.4 mV at 2.0 V), 0.1 mA, no load capacitor. At run xmfs connects the feedforward sink's gate, parked at VIN and several times o1's capacitance, to o1, and the shared charge set o1 at 0.91 V at VIN 1.8 V and 1.04 V at 2.0 V against 0.72 V in regulation. The second stage then held pg near VIN against the release sink while the reference ramp was at its steepest, the amplifier wound up (o1 down to 0.13 V, gfv to 0.23 V) and VOUT slewed past the ramp at about 0.9 V/us. An equalise pulse in place of the preset in cycle 18 gave 129.8 mV, since the preset was not the cause. Fix: once EN and bias_ok are high the gate is parked at vbs, near o1's level in regulation, and it stays at VIN otherwise, so xmf1 still holds VOUT down during a supply ramp or a VIN drop. At 1 mA and -20 C the steep start of the one-section ramp still outran the sink (71.5 mV at ss_cold, 100 pF, 1.8 V), and a 200 kohm ramp gave 32.8 mV. Fix: the 250 kohm ramp in two sections with 2 pF between them, so that it starts with zero slope.
+
+VOUT dipped after READY
+   About 0.3 us after READY VOUT fell to between 1.038 and 1.118 V in every enable run and recovered in about 2 us. Probes of copies of the release bench at ss_cold and VIN 1.8 V showed that the release sink's cut at READY made it. The loop had been balancing the sink's 12 uA with o1 0.17 V above its level in regulation, and the 12 uA step on pg dipped VOUT by 110 mV. With the sink kept on after READY the dip was gone, and with the ramp bypass left open it stayed. Five hand-overs failed. A fade of the sink over 2 and 4 us after READY left 61.2 and 25.6 mV. A cut when VOUT crossed about 0.9 V tripped at half of VIN, early at VIN 1.5 V, where xm14 alone then slewed VOUT behind the ramp (122 to 125 mV overshoot at -20 C), and a stronger pull-up in its inverter chattered (19.4 mV). An rhigh delay of about 5 us with a hard cut left 7.4 mV of error at READY with READY at cycle 26, and at cycle 27 it cut 1.9 us after run at ff_hot, where VOUT caught up behind xm14 and overshot 102.0 mV (1 mA, 100 pF, 85 C). An rppd and MIM delay with a hard cut still dipped VOUT by 120 mV. Fix: the sink fades out 3 to 5 us after run through a delay of rppd and MIM, which track the ramp's own resistor and capacitor, and READY rises at cycle 28, 9 us after run, when the ramp is within 1 mV of its end and the loop has taken over. With READY at cycle 27 the enable bench still gave 9.1 to 9.6 mV at ss_cold and VIN 1.8 V.
+
+Output rises while EN is low during a fast supply ramp
+   In a 0.5 us ramp of VIN and DVDD with EN low, Cm2 ties pg to VOUT and the 0.1 mA load alone holds the pair. The earlier entry blamed about 1 pF of drain junction and the lack of a VIN-domain gate below 0.8 V of VIN. Probes of the supply_ramp bench (0 V sources in series with the pass drain, both Cm2 halves and xmf1, VIN 2.0 V, 0.1 mA, no load capacitor) showed otherwise. Below about 0.5 V of VIN no device conducts, and the pass device's gate-to-well capacitance through pg and Cm2 (5.7 uA) and its drain junction (1.9 uA) lift VOUT to 84 to 94 mV. At ff_hot the pass channel then conducts from about 0.4 V of VIN, because pg sits at VOUT (29.4 uA at the 344 mV peak). Once the hold-off's go falls (0.6 V of VIN at ff_hot, about 1.0 V at ss_cold), xmh lifts pg and Cm2 carries its displacement current into VOUT, 71.7 uA at the ss_cold peak of 722.6 mV (pass channel 3.7 uA) and up to 114 uA at ff_hot. A larger hold-off device and 3 to 8 pF from VIN to pg only lifted pg faster, so Cm2 injected more, and the DVDD-driven pull-down (100 um) is too small for these currents. A first clamp on VOUT (1000 um sg13_hv NMOS, gate at VIN through 9 pF) left 99.2 and 96.3 mV at ss_cold and ff_hot, because the passive rise comes before the clamp's threshold. Fix: in ldo_discharge a 2 mm clamp from VOUT to VSS whose gate is held at VIN while run is low and carried up by 20 pF from VIN, and 15 pF from VOUT to VSS that slows the passive rise. The supply_ramp bench then gave 20.6 to 55.4 mV over VIN 1.5, 1.8 and 2.0 V, 0 and 100 pF and the three corners. During the ramp the pass device conducts up to 2.5 mA into the clamp for about 0.2 us until xmh has lifted pg.
+
+Output rises during power-up without DVDD at a light load
+   off_without_dvdd was judged with 1.2 kohm and 100 pF on VOUT. With 12 kohm and no capacitor the 10 us ramp of VIN lifted VOUT to 135.8 mV at ff_hot (VIN 0.52 V), through the pass channel (9.6 uA) before any VIN-domain gate holds pg. Fix: the same clamp, which stays on without DVDD because every shifter output, run_v among them, is then low. The power_up bench at 0.1 mA with 0 and 100 pF gave 19.9 to 45.4 mV.
 
 Output rises while VIN returns after a drop
    When VIN collapses with EN high, the loop and the enhancer pull pg down as VOUT falls, and the Miller capacitor then drives pg to -0.56 V as VOUT reaches 0. When VIN returns, the pass device conducts from about 0.3 V of VIN, long before the hold-off can act, and VOUT reached 382 mV at ss_cold. Fix: a pull-down on VOUT driven from DVDD while run is low (ldo_discharge, a thin-oxide inverter on DVDD and a 100 um pull-down). The whole run gave 20.7 to 29.2 mV (a 20 um pull-down behind a thick-oxide inverter had given 336 mV).
@@ -71,6 +86,9 @@ Load current source at power-up
 
 Blocks
 ------
+
+Divider lead became a lag
+   CF1 was 0.1 pF, meant to place a zero at a third of the divider's pole. The loop bench's fit of v(fb)/v(vout) put the pole at 7.7 to 11.0 MHz below the zero at 10.1 to 17.7 MHz, a ratio of 0.62 to 0.77, because about 0.3 pF of the amplifier's input gate, the switch and the units' bodies sits on fb. The tap gives a ratio of 3 CF1/(CF1 + Cfb), so 3 needs no capacitance on fb, whatever CF1 is. CF1 is now 1 pF, which gave a ratio of 2.27 to 2.39 and a worst phase margin of 57.06 degrees against 53.11 in copies of the loop bench. The row divider_ratio stays open.
 
 Search gain divided by the sink gate
    The feedforward sink's gate hung on o1 during the search, so o1 carried 9.1 pF and one integration gave a gain of about 3.4 from the amplifier input, and the latch's offset (about 4 mV sigma with 2/1 um inputs) read as most of the output error. Fix: the gate is switched off o1 while the pass device is held off and parked at VIN, where the preset leaves o1 (gain about 12), and the latch inputs are 6/3 and 6/6 um (1.9 mV sigma at tt, still over its budget and listed).

@@ -12,7 +12,7 @@ The second stage is xm10 into the diode xm12 (node d2), mirrored by xm13 onto th
 
 The slew-rate enhancer senses VOUT through Cs (xcs, 6 pF) into the common-gate device xms. Its current is copied 1:1 onto pg through xsd, xsl, xsld and xslo. For small signals this linear copy is a second Miller path from VOUT to pg, buffered by xms, and unlike Cm2 it has no feedthrough to the output. The class-B copy (xsm, xso, xsn, xsg) carries nothing at rest and has no small-signal gain. The paper treats its enhancer as outside the frequency response, but in this design the linear copy sets a zero near the crossover of the inner loop.
 
-The divider has RF1 = 2 RF2 (four and two units of 29.7 kohm rppd), so beta = RF2/(RF1 + RF2) = 1/3. CF1 (0.1 pF) across RF1 gives the zero z_f and the pole p_f of the paper's Eq. (1), and Cfb is the capacitance at fb. It is made up of the 10 fF wire estimate and the body capacitance of the rppd units, 16.1 fF at each end of each unit from the area and perimeter terms of the kit's rppd model. The 286 fF at INN sits on the amplifier side of the switch.
+The divider has RF1 = 2 RF2 (four and two units of 29.7 kohm rppd), so beta = RF2/(RF1 + RF2) = 1/3. CF1 across RF1 gives the zero z_f and the pole p_f of the paper's Eq. (1), and Cfb is the capacitance at fb. CF1 is 1 pF. The figures of this document and its model were made with CF1 at 0.1 pF, before the review of the third landing, and the model was not run again since. With 1 pF the loop bench fits z_f and p_f near 1.4 and 3.2 MHz at tt and gives a worst phase margin of 57.06 degrees (ff_hot, -20 C) against 53.11 (copies of the loop bench, 2026-12-25). It is made up of the 10 fF wire estimate and the body capacitance of the rppd units, 16.1 fF at each end of each unit from the area and perimeter terms of the kit's rppd model. The 286 fF at INN sits on the amplifier side of the switch.
 
 Two loops therefore close around the pass device. The outer loop runs from VOUT through the divider, the amplifier, the second stage and the pass device. The inner loop runs from VOUT through Ca, cg, o1, the second stage and the pass device. The loop testbench breaks the outer loop at fb and both loops together at VOUT, and it needs a margin at both breaks. A break at fb leaves the inner loop closed, so an unstable inner loop can show a good margin there.
 

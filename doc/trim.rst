@@ -223,7 +223,7 @@ The sweep with the bootstrapped switch ran again on 2026-12-25 with the latch's 
 Trim DAC
 --------
 
-The trim_dac bench sets codes 0, 1, 31, 32 and 63 and the half-step state in the released state and refers each output step to the amplifier input. At tt and 27 C it gave a span of 19.94 mV and an average LSB of 0.633 mV, a bit-0 step of 0.612 mV (0.97 LSB), a 31-to-32 step of 0.746 mV (1.18 LSB) and a half step of 0.291 mV (0.46 LSB). The mid-scale step is 0.18 LSB large although every weight is built from one finger.
+The trim_dac bench sets codes 0, 1, 31, 32 and 63 and the half-step state in the released state and refers each output step to the amplifier input. At tt and 27 C it gave a span of 18.999 mV and an average LSB of 0.603 mV, a bit-0 step of 1.004 LSB, a 31-to-32 step of 0.999 LSB and a half step of 0.499 LSB (the clean-clone run named in the README). Before the review of the third landing the bench set a 1 Gohm shunt on every node, which took about 1 nA from each DAC source node whatever its weight, and it then gave a span of 19.94 mV, a 31-to-32 step of 1.18 LSB and a half step of 0.46 LSB. The bench now sets 0.1 Tohm, because at 1 Tohm code 1 found no operating point at ss_cold and -20 C (Design failures, Node shunt counted as quiescent current).
 
 Latch offset
 ------------

@@ -32,13 +32,13 @@ The core (error amplifier with its trim DAC, second stage, Ca and Cm) is drawn b
 |---|---|
 | ldo_bias | constant-gm beta multiplier with start-up and enable, three 1 uA sinks, bias_ok |
 | ldo_core | PMOS-input error amplifier with cascoded mirror, common-gate node for Ca, 6-bit steering trim DAC with half-step cell, equalising and preset switches, second stage with AC boost, Ca, Cm and the o1 capacitor |
-| ldo_pass | 2.5 mm sg13_hv PMOS pass device, feedforward sink switched off o1 during the search, Miller capacitor, slew-rate enhancer with a linear and a class-B path, release sink, hold-off |
-| ldo_divider | six equal rppd units, RF1 = 120 kohm and RF2 = 60 kohm, CF1 = 0.1 pF |
-| ldo_switch | matched input switches, soft-start ramp and its bypass |
+| ldo_pass | 2.5 mm sg13_hv PMOS pass device, feedforward sink switched off o1 during the search (its gate parked at vbs once the bias is up), Miller capacitor, slew-rate enhancer with a linear and a class-B path, release sink that fades 3 to 5 us after run, hold-off |
+| ldo_divider | six equal rppd units, RF1 = 120 kohm and RF2 = 60 kohm, CF1 = 1 pF |
+| ldo_switch | matched input switches, two-section soft-start ramp and its bypass |
 | ldo_latch | StrongARM latch on drains A and B, with an SR output stage |
 | ldo_equalise | bootstrapped switch that holds drains A and B together while the search equalises them |
 | ldo_shift | 14 DVDD-to-VIN shifters that fall to the safe state without DVDD, 2 VIN-to-DVDD shifters |
-| ldo_discharge | pull-down on VOUT driven from DVDD while run is low |
+| ldo_discharge | pull-down on VOUT driven from DVDD while run is low, a 2 mm clamp on VOUT whose gate is held at VIN while run is low, and 15 pF on VOUT |
 | rtl/trim_ctrl.sv | sequencer and successive-approximation search, run in ngspice through d_cosim and Icarus |
 
 ## Ports
@@ -51,53 +51,95 @@ The core (error amplifier with its trim DAC, second stage, Ca and Cm) is drawn b
 | VOUT | VIN | out | 1.2 V regulated output |
 | VREF | analog | in | 0.4 V reference, high impedance |
 | EN | DVDD | in | enable; low holds the pass gate at VIN and the bias off |
-| CLK | DVDD | in | 1 MHz; required while EN is high and READY low, may stop once READY is high |
+| CLK | DVDD | in | 1 MHz; required while EN is high and READY low, may stop once READY is high (READY rises 28 cycles after the logic leaves reset) |
 | READY | DVDD | out | high once the trim is done and the output released |
 | TRIM[5:0] | DVDD | out | trim code, for test |
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit d8fd146 with an empty HOME on 2026-12-25 (1380 s on 8 cores, with a two-core latch record running beside it): the whole `signoff run signoff/ldo.toml`, with the core simulated from its extraction and every other block from its schematic (the tool's table says 'on the schematic' for that mix). The limits are the specification's; the project's own rows come from its design reviews. Rows not met are listed in signoff/pending. The drawn core's own configuration, `signoff run signoff/ldo_core.toml`, ended SIGNOFF PASS in the same run (zero DRC errors, LVS matched, core_trim range 16.4 mV least at ss_cold -20 C, planted layout fault caught). All three planted faults of signoff/ldo.toml (a circuit fault on the noise row, a circuit fault on the model's noise row, a logic fault on the logic bench) were caught. The same figures, with the noise budget and the main curves, are in the datasheet (doc/).
+Every figure below is from `.ci/run` on a clean clone of commit a2707fe with an empty HOME on 2026-12-25 (2937 s on 8 cores): the whole `signoff run signoff/ldo.toml`, with the core simulated from its extraction and every other block from its schematic (the tool's table says 'on the schematic' for that mix). The limits are the specification's; the project's own rows come from its design reviews. Rows not met are listed in signoff/pending. The drawn core's own configuration, `signoff run signoff/ldo_core.toml`, ended SIGNOFF PASS in the same run (zero DRC errors, LVS matched, core_trim range 16.4 mV least at ss_cold -20 C, planted layout fault caught). Of the three planted faults of signoff/ldo.toml, the circuit fault on the noise row and the logic fault on the logic bench were caught. The circuit fault on the model's noise row was not: under it the model bench found no operating point at tt, so the row gave no value there (98.4 and 96.5 % off .noise at ss_cold and ff_hot), and the fault stands in signoff/pending as a listed miss. The same figures, with the noise budget and the main curves, are in the datasheet (doc/).
 
 | row | limit | figure | where |
 |---|---|---|---|
-| quiescent, 0.1 mA, clock stopped | at most 100 uA | 93.3 uA | tt |
-| phase_margin, both break points, 0.1 to 10 mA, 0 and 100 pF | at least 45 deg | 53.2 deg (53.2 to 65.1) | ff_hot -20 C |
-| dropout, VIN 1.5 V, 10 mA | at most 12 mV | 1.10 mV | ff_hot 85 C |
-| output_error, after the search, 8 fixed-seed samples at each corner | at most 8 mV | 2.91 mV (0.21 to 2.91) | ss_cold sample 8 |
-| untrimmed_error (stretch, printed), code 32, same seeds | at most 8 mV | 6.23 mV | ff_hot sample 1 |
-| noise, 10 Hz to 100 kHz, 1 mA | at most 80 uVrms | 63.6 uVrms (45.1 to 63.6) | ss_cold 85 C |
-| noise_stretch (stretch) | at most 50 uVrms | 63.6 uVrms, missed (7 of 9) | ss_cold 85 C |
-| psrr, 10 kHz, 10 mA, codes 0, 32, 63 | at least 40 dB | 51.0 dB | ss_cold -20 C |
-| undershoot, 0.1 to 10 mA in 1 us, 100 pF | at most 150 mV | 88.9 mV (60.2 to 88.9) | ss_cold 85 C |
-| enable_time (stretch) | at most 30 us | 27.8 us | ss_cold |
-| trim_range, smaller side of the span | at least 15 mV | 17.1 mV | ss_cold -20 C |
-| divider_current | at least 4 uA | 6.14 uA | ss_cold |
-| function_typical | at most 8 mV | 1.21 mV | tt |
-| regulation, 0.1 to 10 mA at 1.5 and 2.0 V | at most 12 mV | 1.10 mV | ff_hot 2.0 V |
-| bias_startup | at least 0.5 uA | 0.758 uA | ss_cold |
-| bias_start_time | at most 10 us | 0.71 us | ss_cold |
-| model_noise, model against .noise | at most 15 % | 0.53 % | ss_cold |
-| logic_bench, failed checks | at most 0 | 0 | no corner (Icarus) |
-| logic_reset, unknown outputs after reset | at most 0 | 0 | no corner (Icarus) |
-| flow_setup, slow and fast corners, 5 % derate | at least 0 ns | 248.5 ns | the flow's corners |
-| flow_hold | at least 0 ns | 0.125 ns | the flow's corners |
-| flow_violations | at most 0 | 0 | routed |
-| flow_derate | at least 5 % | 5 % | the flow |
-| off_without_dvdd (project row) | at most 100 mV | 53.0 mV | ff_hot |
-| hold_off_without_dvdd (project row) | at most 100 mV | 2.44 mV | ss_cold |
-| off_after_vin_drop (project row) | at most 100 mV | 36.2 mV | ss_cold |
-| ready_low_after_vin_drop (project row) | at most 0.1 V | 0.00004 V | ff_hot |
-| restart_after_vin_drop (project row) | at most 8 mV | 1.15 mV | tt |
-| off_time (project row) | at most 1 us | 0.235 us | ss_cold |
-| release_overshoot (project row), 0.1 mA, 0 and 100 pF | at most 60 mV | 24.6 mV | ff_hot 100 pF |
-| off_during_supply_ramp (project row), EN low over a 0.5 us supply ramp | at most 100 mV | 344 mV, missed | ff_hot, 0.1 mA, no load capacitance |
-| trim_lsb (project row), 85 C | at most 0.8 mV | 0.749 mV | ff_hot |
-| small_step_settles (project row) | at most 1 mV | 0.039 mV | ss_cold |
+| quiescent | at most 100 uA | 80.93 uA | tt iload=0.1m |
+| phase_margin | at least 45 deg | 57.06 deg (57.05 to 64.71, 9 runs) | ff_hot temp=-20 |
+| dropout | at most 12 mV | 1.101 mV (0.806 to 1.101, 9 runs) | ff_hot temp=85 vdd=1.5 |
+| output_error | at most 8 mV | 4.62 mV (0.034 to 4.62, 24 runs) | ff_hot vdd=1.8 sample 2 |
+| noise | at most 80 uVrms | 63.23 uVrms (44.99 to 63.23, 9 runs) | ss_cold temp=85 |
+| psrr | at least 40 dB | 50.9 dB (50.9 to 52.37, 9 runs) | ss_cold temp=-20 vdd=1.8 |
+| undershoot | at most 150 mV | 89.82 mV (60.66 to 89.82, 9 runs) | ss_cold temp=85 |
+| trim_range | at least 15 mV | 16.46 mV (16.46 to 22.43, 9 runs) | ss_cold temp=-20 |
+| divider_current | at least 4 uA | 6.142 uA (6.142 to 7.368, 3 runs) | ss_cold |
+| function_typical | at most 8 mV | 0.714 mV | tt |
+| regulation | at most 12 mV | 1.103 mV (0.806 to 1.103, 6 runs) | ff_hot vdd=2.0 |
+| bias_startup | at least 0.5 uA | 0.7581 uA (0.7581 to 1.328, 5 runs) | ss_cold |
+| bias_start_time | at most 10 us | 0.7266 us (0.2424 to 0.7266, 3 runs) | ss_cold |
+| model_noise | at most 15 % | 0.5116 % (0.3727 to 0.5116, 3 runs) | ss_cold |
+| logic_bench | at most 0 | 0 | tt |
+| logic_reset | at most 0 | 0 | tt |
+| flow_setup | at least 0 ns | 248.5 ns | tt |
+| flow_hold | at least 0 ns | 0.1234 ns | tt |
+| flow_violations | at most 0 | 0 | tt |
+| flow_derate | at least 5 % | 5 % | tt |
+| off_without_dvdd | at most 100 mV | 44.8 mV (18.82 to 44.8, 6 runs) | ff_hot cload=1f iload=0.1m |
+| hold_off_without_dvdd | at most 100 mV | 2.375 mV (1.781 to 2.375, 6 runs) | ss_cold cload=1f iload=0.1m |
+| off_after_vin_drop | at most 100 mV | 38.33 mV (27.41 to 38.33, 3 runs) | ss_cold |
+| ready_low_after_vin_drop | at most 0.1 V | 4.1e-05 V (2.1e-05 to 4.1e-05, 3 runs) | ff_hot |
+| restart_after_vin_drop | at most 8 mV | 1.706 mV (0.917 to 1.706, 3 runs) | ss_cold |
+| off_time | at most 1 us | 0.2228 us (0.096 to 0.2228, 3 runs) | ss_cold |
+| release_overshoot | at most 60 mV | 19.29 mV (0.005 to 19.29, 72 runs) | ff_hot cload=100p iload=1m temp=-20 vdd=2.0 |
+| release_overshoot_samples | at most 60 mV | 12.66 mV (1.311 to 12.66, 24 runs) | ff_hot vdd=1.8 sample 4 |
+| ready_error | at most 8 mV | 3.739 mV (0.256 to 3.739, 72 runs) | ss_cold cload=1f iload=1m temp=85 vdd=2.0 |
+| ready_error_samples | at most 8 mV | 5.344 mV (2.161 to 5.344, 24 runs) | ff_hot vdd=1.8 sample 5 |
+| off_during_supply_ramp | at most 100 mV | 54.87 mV (20.03 to 54.87, 18 runs) | ff_hot cload=1f iload=0.1m vdd=2.0 |
+| divider_ratio | at least 3 | 2.271 (2.271 to 2.392, 9 runs), missed | ff_hot temp=85 |
+| trim_lsb | at most 0.8 mV | 0.7119 mV (0.6879 to 0.7119, 3 runs) | ff_hot temp=85 |
+| small_step_settles | at most 1 mV | 0.016 mV (0.005 to 0.016, 3 runs) | ss_cold |
+| untrimmed_error (stretch, printed), code 32 | at most 8 mV | 4.245 mV (0.221 to 4.245, 24 runs) | ff_hot vdd=1.8 sample 3 |
+| noise_stretch (stretch) | at most 50 uVrms | 63.23 uVrms (44.99 to 63.23, 9 runs), missed at 7 of 9 | ss_cold temp=85 |
+| enable_time (stretch) | at most 30 us | 29.26 us (25.61 to 29.26, 3 runs) | ss_cold |
+| quiescent_corners (stretch, printed) | at most 100 uA | 107.0 uA (55.37 to 107.0, 2 runs), over at ff_hot | ff_hot cload=1f iload=0.1m |
 
-Records outside the sign-off run, 2026-12-25 (Offset trim): the trim search against the DC null code on 8 fixed-seed samples at each corner ended within one code of the null in all 24 searches; output error after trim -2.05 to 2.90 mV. On seeded samples at the corner's own supply (VIN 1.5 V at ss_cold) the output error after the search is 0.26 to 2.20 mV, and the release overshoots 1.4 to 25.9 mV with the search's last decision of either sign (the release record with the latch before its last change). o1 carries 1.49 to 1.55 pF at 100 kHz in the search state. The search latch's offset is over its row (1.23 to 1.90 mV sigma against 0.8, listed).
+The stretch row quiescent_corners prints the quiescent current outside typical for the datasheet: 55.4 uA at ss_cold and 107.0 uA at ff_hot (0.1 mA), where the specification sets no limit. The node shunt of the earlier decks (1 Gohm on every node) had added about 12.3 uA to every quiescent figure, so the 93.3 uA of earlier runs reads 80.9 uA now.
 
-Release: `signoff run signoff/ldo.toml --release`, run once on the same clone on 2026-12-25, ended SIGNOFF FAIL (not signed off): 29 of 30 rows passed, 3 of 3 faults caught, and the release bar admits no open row, while off_during_supply_ramp is missed (344 mV). The project's own open item, the search latch's offset, stands in signoff/pending as well, so runnel-quiet is not released.
+Records outside the sign-off run, 2026-12-25 (Offset trim), were made before the review of the third landing, with the 1 Gohm node shunt, the earlier release and READY at cycle 24, and were not run again: the trim search against the DC null code ended within one code of the null in 24 of 24 searches, with output error after trim -2.05 to 2.90 mV; the search latch's offset is over its row (1.23 to 1.90 mV sigma against 0.8, listed).
+
+Release: `signoff run signoff/ldo.toml --release` was not run on this commit. The session's time went to a second clean run, after the first (commit 21e3f8f) had failed on trim_range, and a release run takes as long as the whole run. The release bar admits no open item, and divider_ratio, the latch offset and the planted fault listed in signoff/pending are open, so runnel-quiet is not released.
+
+### Run time
+
+Each ngspice run and command bench prints its start, and `make run-time` (doc/run_time.py) tables the runs of the last whole run by bench. The table below is from the clean-clone run above. Each run takes one core, so a bench's core-seconds are the sum of its runs' spans. DRC, LVS and extraction of the drawn core are not in the table (DRC 20 s, LVS 5 s, extraction 5 s and the layout fault 7 s of wall time, one core each).
+
+<!-- written by doc/run_time.py from the clean-clone .ci/run of commit a2707fe, 2026-12-25; edit the generator, not this table -->
+
+| configuration | stage | bench | runs | core-seconds | share | longest run |
+|---|---|---|---|---|---|---|
+| ldo | sign-off | enable | 30 | 9788 | 46.0 % | 405 s (tt_vdd_1.8_sample_2) |
+| ldo | sign-off | release | 72 | 2315 | 10.9 % | 40 s (tt_cload_1f_iload_0.1m_temp_-20_vdd_2.0) |
+| ldo | sign-off | vin_drop | 3 | 1888 | 8.9 % | 639 s (ss_cold) |
+| ldo | sign-off | dc | 42 | 1879 | 8.8 % | 64 s (ff_hot_vdd_1.8_sample_2) |
+| ldo | sign-off | power_up | 6 | 1294 | 6.1 % | 228 s (ff_hot_cload_1f_iload_0.1m) |
+| ldo | sign-off | trim_dac | 9 | 1006 | 4.7 % | 138 s (tt_temp_-20) |
+| ldo | sign-off | psrr | 9 | 632 | 3.0 % | 77 s (tt_temp_-20_vdd_1.8) |
+| ldo | sign-off | load_step | 9 | 623 | 2.9 % | 83 s (ss_cold_temp_27) |
+| ldo | sign-off | loop | 9 | 618 | 2.9 % | 87 s (tt_temp_85) |
+| ldo | sign-off | supply_ramp | 18 | 255 | 1.2 % | 18 s (ss_cold_cload_100p_iload_0.1m_vdd_1.5) |
+| ldo_core | sign-off | core_trim | 9 | 200 | 0.9 % | 28 s (tt_temp_27) |
+| ldo | sign-off | model | 3 | 158 | 0.7 % | 54 s (ss_cold) |
+| ldo | sign-off | noise | 9 | 154 | 0.7 % | 22 s (ss_cold_temp_-20) |
+| ldo | sign-off | small_step | 3 | 123 | 0.6 % | 43 s (ss_cold) |
+| ldo | faults/reference_switch_on_cal_complement/run | model | 3 | 119 | 0.6 % | 43 s (tt) |
+| ldo | faults/ramp_bypass_on_ready_complement/run | noise | 9 | 108 | 0.5 % | 13 s (tt_temp_-20) |
+| ldo | sign-off | trim_flow | 1 | 101 | 0.5 % | 101 s (tt) |
+| ldo | sign-off | startup | 3 | 28 | 0.1 % | 10 s (ss_cold) |
+| ldo | sign-off | trim_logic | 1 | 1 | 0.0 % | 1 s (tt) |
+| ldo | faults/decision_sense_swapped/run | trim_logic | 1 | 1 | 0.0 % | 1 s (tt) |
+| all | | | 249 | 21291 | 100 % | |
+
+Wall time of the checks of ldo_core: drc 20 s, faults 7 s, lvs 5 s, pex 5 s, spec 42 s.
+Wall time of the checks of ldo: faults 83 s, spec 2761 s.
+
+On this machine the runs were slower than in the clean run of b1d2432 (1518 s and about 10,600 core-seconds), where an enable run took about 190 s and a vin_drop run about 440 s: here they took 326 s and 629 s on average. The whole run is over the 30 minutes and the 12,000 core-seconds that the project allows, and stands in signoff/pending. At the pace of the b1d2432 run the release bench's 72 runs would take about 1,350 core-seconds and the enable bench, now 30 runs instead of 34, about 5,700.
 
 ## Use
 
@@ -109,7 +151,7 @@ The tests (the logic's self-checking bench in Icarus, the layout rule script on 
 
     make test
 
-CI runs `.ci/run`, which installs what it uses, builds with make (the trim logic and the core's GDS), runs `make test`, then `signoff run signoff/ldo_core.toml` and `signoff run signoff/ldo.toml`, and prints signoff/pending. The project needs the sign-off command `signoff`; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. .ci/run prints the time of the whole run on its last line: 1380 s on a clean clone of commit d8fd146 with 8 cores and an empty HOME on 2026-12-25, with a two-core latch record running beside it (make test: 2700 logic checks and 200 pytest tests passed; ldo_core SIGNOFF PASS; ldo SIGNOFF OPEN with 29 of 30 rows met and the one missed row, off_during_supply_ramp, in signoff/pending), under the 30-minute aim. The spec check of signoff/ldo.toml took 1291 s of it. An earlier clean run on commit 25afd56, the machine otherwise idle, took 1638 s.
+CI runs `.ci/run`, which installs what it uses, builds with make (the trim logic and the core's GDS), runs `make test`, then `signoff run signoff/ldo_core.toml` and `signoff run signoff/ldo.toml`, and prints signoff/pending. The project needs the sign-off command `signoff`; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. .ci/run prints the time of the whole run on its last line: 2937 s on a clean clone of commit a2707fe with 8 cores and an empty HOME on 2026-12-25 (make test: 2700 logic checks and 231 pytest tests passed; ldo_core SIGNOFF PASS; ldo SIGNOFF OPEN with every row met except divider_ratio, which stands in signoff/pending with the search latch's offset, the planted fault that was not caught and the run time). The spec check of signoff/ldo.toml took 2761 s of it.
 
 Records too long for the sign-off run are make targets, each with its own run folder under build/records/: `make null-sweep` (the trim search against the DC null code on the fixed-seed samples), `make latch-offset` (the search latch alone), `make search-capacitance` (o1's capacitance in the search state), `make release-signs` (the release on seeded samples, with the last decision of the search and the output error at the corner's own supply), `make reference-direct` (the input switches against the reference tied straight to the amplifier), `make trim-yield` (the model's offset and search over 10,000 seeded samples at each corner), `make model-sample` (seeded transistor samples beside the model's prediction), `make flow` and `make flow-sim` (the trim logic through the kit's OpenROAD flow, and the logic bench on its routed netlist) and `make crossings` (the shortest benches at the crossings of the ranges). `make datasheet` writes the datasheet's results table and plots from the run folders of the sign-off run. The results are recorded in the documents Offset trim, Model of offset, trim residue and noise, Trim logic flow and Crossings of the ranges under doc/.
 
@@ -127,4 +169,4 @@ Records too long for the sign-off run are make targets, each with its own run fo
 | records/, crossings/ | configurations of the records and of the crossings, run by make outside CI |
 | model/ | ldo_model.py (offset, trim residue and noise from block simulations), its decks and the configuration of model-sample |
 | flow/ | the trim logic's OpenROAD configuration, constraints and the script that runs the flow and reads its reports |
-| doc/ | datasheet (with datasheet.py, which writes its results table and plots), design review, design failures, regulator loop (with loop_model.py), offset trim, model of offset, trim residue and noise, trim logic flow, crossings, the layout picture |
+| doc/ | datasheet (with datasheet.py, which writes its results table and plots), run_time.py (each bench's share of a whole run), design review, design failures, regulator loop (with loop_model.py), offset trim, model of offset, trim residue and noise, trim logic flow, crossings, the layout picture |
