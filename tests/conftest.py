@@ -12,8 +12,8 @@ MEASURE = pathlib.Path(__file__).resolve().parent.parent / "measure"
 sys.path.insert(0, str(MEASURE))
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, MEASURE / f"{name}.py")
+def load(name, folder=MEASURE):
+    spec = importlib.util.spec_from_file_location(name, folder / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

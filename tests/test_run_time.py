@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import os
 import pathlib
@@ -7,6 +6,7 @@ import subprocess
 import sys
 
 import pytest
+from conftest import load
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "doc" / "run_time.py"
@@ -15,10 +15,7 @@ START = 1798200000.0
 
 @pytest.fixture(scope="module")
 def run_time():
-    spec = importlib.util.spec_from_file_location("run_time", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("run_time", SCRIPT.parent)
 
 
 def make_run(folder, path, start, seconds, stamp="ngspice", post=None):
