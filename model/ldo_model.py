@@ -1,116 +1,31 @@
-"""Offset, trim residue and output noise of the regulator, from block simulations.
+"""Offset, trim residue, output noise and loop margins of the regulator, from its own simulations.
 
     python3 model/ldo_model.py noise      the model bench: block decks, .noise of the whole regulator, and the
                                           trim search over 10,000 seeded samples (make trim-yield)
     python3 model/ldo_model.py sample     one seeded transistor sample against the model (make model-sample)
+    python3 model/ldo_model.py loop --out FOLDER [--bench NAME=FOLDER]...
+                                          margins of the loop model beside loop bench runs (Regulator loop)
 
-Both run as command benches of the sign-off tool and read $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR.
+noise and sample run as command benches of the sign-off tool and read $SIGNOFF_HEADER, $SIGNOFF_NETLIST
+and $SIGNOFF_DIR.
 """
 
 import argparse
 import math
 import os
-import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-BOLTZMANN = 1.380649e-23
-
-SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                         r"interrupted due to error|Unable to open|^Too (few|many) parameters|"
-                         r"Transient op started|source stepping failed", re.M)
-
-MOS_PARAMETERS = ["ids", "gm", "gmb", "gds", "cdd", "cgg", "css", "cgsol", "cgdol", "cjd", "cjs"]
-MISMATCH_PARAMETERS = ["delvto", "factuo"]
-
-# the node of each loop equation in Regulator loop, as named in ldo_analog
-LOOP_NODES = {"o1": "da", "cg": "xcore.cg", "fv": "xcore.gfv", "d2": "xcore.d2", "gf": "xpass.gf",
-              "pg": "pg", "s": "xpass.srs", "o": "vout", "fb": "fb"}
+import loop_report
+from loop import loop_parameters, poles, transfers
+from spice import (ROOT, Bench, ModelError, OperatingPoint, device_prints, flatten, is_mos, models_folder, printed,
+                   read_raw, read_table, spice_name, spice_number)
 
 # search timing of rtl/trim_ctrl.sv at the 1 MHz clock: one cycle of integration before each strobe
 INTEGRATION_S = 1e-6
 BITS = 6
-
-
-class ModelError(Exception):
-    pass
-
-
-# netlists
-
-def read_subcircuits(text):
-    """{name: (ports, [(instance, nets, model, parameters)])} of every .subckt in a SPICE text."""
-    text = re.sub(r"\n\+", " ", text)
-    found = {}
-    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", text):
-        elements = []
-        for line in match[3].split("\n"):
-            words = line.split("$")[0].split(";")[0].split()
-            if not words or words[0][0] in "*.":
-                continue
-            plain = [word.lower() for word in words if "=" not in word]
-            parameters = {}
-            for word in words:
-                if "=" in word:
-                    key, _, value = word.partition("=")
-                    parameters[key.lower()] = value
-            kind = plain[0][0]
-            if kind == "x":
-                elements.append((plain[0], plain[1:-1], plain[-1], parameters))
-            elif kind == "c":
-                elements.append((plain[0], plain[1:3], "c", {"value": plain[3]}))
-            else:
-                elements.append((plain[0], plain[1:-1], kind, parameters))
-        found[match[1].lower()] = ([port.lower() for port in match[2].split()], elements)
-    return found
-
-
-def spice_number(word):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?\w*", word.lower())
-    if not match:
-        raise ModelError(f"'{word}' is not a SPICE number")
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}.get(match[2], 1.0)
-    return float(match[1]) * scale
-
-
-def flatten(cells, top, blocks):
-    """Leaf elements of the named block instances of top, as (path, nets, model, parameters).
-
-    Nets are named as in top: its own nets plainly, a block's inner nets as instance.net.
-    """
-    ports, elements = cells[top]
-    leaves = []
-    for instance, nets, model, parameters in elements:
-        if instance not in blocks:
-            continue
-        if model not in cells:
-            raise ModelError(f"{top}: {instance} is a {model}, which the netlist does not define")
-        inner_ports, inner = cells[model]
-        mapping = dict(zip(inner_ports, nets))
-        for name, inner_nets, inner_model, inner_parameters in inner:
-            named = [mapping.get(net, "0" if net in ("0", "vss") else f"{instance}.{net}") for net in inner_nets]
-            named = ["0" if net == "vss" else net for net in named]
-            leaves.append((f"{instance}.{name}", named, inner_model, inner_parameters))
-    return leaves
-
-
-def is_mos(model):
-    return model.startswith("sg13_hv_") or model.startswith("sg13_lv_")
-
-
-def spice_name(path, model):
-    """ngspice's name of a kit device inside instance xldo."""
-    if is_mos(model):
-        return f"n.xldo.{path}.n{model}"
-    if model == "cap_cmim":
-        return f"c.xldo.{path}.c1"
-    if model in ("rppd", "rhigh", "rsil"):
-        return f"n.xldo.{path}.nr1"
-    return None
 
 
 # device groups: which named source each device belongs to
@@ -166,89 +81,6 @@ def source_of(group, generator):
     return "other"
 
 
-# decks
-
-class Bench:
-    def __init__(self):
-        try:
-            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        except KeyError as missing:
-            raise ModelError(f"{missing} is not set; this script runs as a command bench") from None
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise ModelError(f"{path}: no such file")
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.cells = read_subcircuits(self.netlist.read_text() + "\n" + (ROOT / "cells/ldo.sp").read_text())
-        for name in ("ldo_core", "ldo_pass", "ldo_divider", "ldo_switch", "ldo_analog"):
-            if name not in self.cells:
-                raise ModelError(f"{self.netlist}: no subcircuit {name}")
-
-    def compose(self, deck, replacements):
-        title, body = (ROOT / "model" / deck).read_text().split("\n", 1)
-        body = body.replace("$ROOT", str(ROOT))
-        for token, text in replacements.items():
-            if body.count(token) != 1:
-                raise ModelError(f"model/{deck}: expected one line '{token}'")
-            body = body.replace(token, text)
-        return "\n".join([title, f'.include "{self.header}"', f'.include "{self.netlist}"', body])
-
-    def run(self, name, text):
-        (self.folder / f"{name}.sp").write_text(text)
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
-        output = log.read_text(errors="replace")
-        first = SPICE_ERROR.search(output)
-        if done.returncode != 0 or first:
-            raise ModelError(f"{name}: ngspice failed ({first[0].strip() if first else 'exit ' + str(done.returncode)}); see {log}")
-        return output
-
-
-def printed(text):
-    """{name: value} of every 'name = number' line that ngspice printed."""
-    values = {}
-    for match in re.finditer(r"^([@\w.\[\]()/, -]+?)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*(?:,\s*([-+]?[\d.]+(?:e[-+]?\d+)?))?\s*$",
-                             text, re.M | re.I):
-        name = match[1].strip().lower()
-        value = float(match[2]) if match[3] is None else complex(float(match[2]), float(match[3]))
-        # a generator listed twice (the kit's PSP devices name two 'flicker' terms) adds in power
-        values[name] = math.hypot(values[name], value) if name in values and name.startswith("onoise_total_") else value
-    return values
-
-
-def read_table(path):
-    """(names, table) of an ascii rawfile, complex where the file is."""
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file")
-    text = path.read_text()
-    try:
-        names_part = text.split("Variables:\n", 1)[1].split("Values:\n", 1)
-        names = [line.split("\t")[2] for line in names_part[0].strip("\n").split("\n")]
-        words = [line.split()[-1] for line in names_part[1].split("\n") if line.strip()]
-        if re.search(r"^Flags: complex", text, re.M):
-            numbers = np.array([complex(*map(float, word.split(","))) for word in words])
-        else:
-            numbers = np.array([float(word) for word in words])
-    except (IndexError, ValueError, TypeError):
-        raise ModelError(f"{path}: not an ascii rawfile") from None
-    if numbers.size % len(names) or not np.all(np.isfinite(numbers)):
-        raise ModelError(f"{path}: the values do not fill {len(names)} vectors")
-    return names, numbers.reshape(-1, len(names))
-
-
-def read_raw(path):
-    """(frequency, {vector: power density}) of an ascii rawfile of a noise spectrum."""
-    names, table = read_table(path)
-    table = table.real
-    # power densities; a name listed twice adds
-    vectors = {}
-    for k, name in enumerate(names[1:], start=1):
-        vectors[name] = vectors.get(name, 0.0) + table[:, k] ** 2
-    return table[:, 0], vectors
-
-
 def generators(vectors, devices, prefix="onoise_"):
     """{(device, generator): power density} of the named devices, without a device's own total."""
     found = {}
@@ -280,228 +112,7 @@ def integrate(frequency, density):
     return total
 
 
-# operating point of the released regulator
-
-def device_prints(leaves, draws=False):
-    lines = []
-    for path, nets, model, _ in leaves:
-        name = spice_name(path, model)
-        if name is None:
-            continue
-        if is_mos(model):
-            wanted = MOS_PARAMETERS + (MISMATCH_PARAMETERS if draws else [])
-        elif model == "cap_cmim":
-            wanted = ["capacitance"]
-        else:
-            wanted = ["r_ac"]
-        lines.append("print " + " ".join(f"@{name}[{parameter}]" for parameter in wanted))
-    return "\n".join(lines)
-
-
-class OperatingPoint:
-    """Device values of the released regulator, summed by group, and node capacitances."""
-
-    def __init__(self, leaves, values):
-        self.leaves = leaves
-        self.values = values
-        self.devices = {}
-        for path, nets, model, parameters in leaves:
-            name = spice_name(path, model)
-            if name is None and model == "c":
-                self.devices[path] = {"capacitance": spice_number(parameters["value"])}
-            elif name is None and model == "cparasitic":
-                self.devices[path] = {"capacitance": spice_number(parameters["c"])}
-            elif name is not None:
-                entry = {}
-                for parameter in (MOS_PARAMETERS if is_mos(model) else ["capacitance"] if model == "cap_cmim" else ["r_ac"]):
-                    key = f"@{name}[{parameter}]"
-                    if key not in values:
-                        raise ModelError(f"the released deck printed no {key}")
-                    entry[parameter] = values[key]
-                for parameter in MISMATCH_PARAMETERS if is_mos(model) else []:
-                    if f"@{name}[{parameter}]" in values:
-                        entry[parameter] = values[f"@{name}[{parameter}]"]
-                self.devices[path] = entry
-
-    def select(self, rule):
-        return [(path, nets, model) for path, nets, model, _ in self.leaves if rule(path, nets, model)]
-
-    def total(self, rule, parameter):
-        chosen = self.select(rule)
-        if not chosen:
-            raise ModelError(f"no device matches the rule for {parameter}")
-        return sum(self.devices[path][parameter] for path, _, _ in chosen)
-
-    def mos(self, block, gate, channel, parameter):
-        """Sum over the devices of a block with this gate net and this set of drain and source nets."""
-        def rule(path, nets, model):
-            return (path.startswith(block + ".") and is_mos(model) and nets[1] == gate
-                    and {nets[0], nets[2]} == set(channel))
-        return self.total(rule, parameter)
-
-    def capacitance_between(self, a, b):
-        total = 0.0
-        for path, nets, model, _ in self.leaves:
-            if "capacitance" in self.devices.get(path, {}) and {nets[0], nets[1]} == {a, b}:
-                total += self.devices[path]["capacitance"]
-        return total
-
-    def node_capacitance(self, node, explicit):
-        """Capacitance at a node from every device on it, less the capacitors that the equations name."""
-        total = 0.0
-        for path, nets, model, _ in self.leaves:
-            entry = self.devices.get(path)
-            if entry is None:
-                continue
-            if is_mos(model):
-                drain, gate, source = nets[:3]
-                if drain == node:
-                    total += entry["cdd"] + entry["cgdol"] + entry["cjd"]
-                if gate == node:
-                    total += entry["cgg"]
-                if source == node:
-                    total += entry["css"] + entry["cgsol"] + entry["cjs"]
-            elif "capacitance" in entry and node in nets[:2]:
-                other = nets[1] if nets[0] == node else nets[0]
-                if other != node and (node, other) not in explicit and (other, node) not in explicit:
-                    total += entry["capacitance"]
-        return total
-
-
-def loop_parameters(op):
-    """The values of the loop equations in Regulator loop."""
-    n = LOOP_NODES
-    explicit = {(n["cg"], n["o"]), (n["o1"], n["fv"]), (n["pg"], n["o"]), (n["o"], n["s"]), (n["o"], n["fb"])}
-    p = {}
-    gm1 = op.mos("xcore", "inp", ("da", "xcore.tail"), "gm")
-    gm2 = op.mos("xcore", "inn", ("db", "xcore.tail"), "gm")
-    p["Gm"] = 2 * gm1 * gm2 / (gm1 + gm2)
-    cascode = ("da", "xcore.cg")
-    p["Gcg"] = sum(op.mos("xcore", "xcore.vcg", cascode, key) for key in ("gm", "gmb", "gds"))
-    p["gds_cg"] = op.mos("xcore", "xcore.vcg", cascode, "gds")
-    p["gds_na"] = op.mos("xcore", "db", ("xcore.cg", "0"), "gds")
-    p["g1"] = op.mos("xcore", "inp", ("da", "xcore.tail"), "gds") + p["gds_cg"]
-    p["gfs"] = op.mos("xpass", "xpass.go", ("xpass.gf", "da"), "gds")
-    p["Cm"] = op.capacitance_between(n["o1"], n["fv"])
-    p["Ca"] = op.capacitance_between(n["cg"], n["o"])
-    p["Cm2"] = op.capacitance_between(n["pg"], n["o"])
-    p["Cs"] = op.capacitance_between(n["o"], n["s"])
-    p["CF1"] = op.capacitance_between(n["o"], n["fb"])
-    for key in ("o1", "cg", "fv", "d2", "gf", "pg", "s", "o", "fb"):
-        p["C_" + key] = op.node_capacitance(n[key], explicit)
-    p["Rfv"] = op.total(lambda path, nets, model: path.startswith("xcore.") and model == "rhigh", "r_ac")
-    p["gm12"] = op.mos("xcore", "xcore.d2", ("xcore.d2", "vin"), "gm")
-    p["gm13"] = op.mos("xcore", "xcore.d2", ("pg", "vin"), "gm")
-    p["gm10"] = op.mos("xcore", "da", ("xcore.d2", "0"), "gm")
-    p["gmfv"] = op.mos("xcore", "xcore.gfv", ("xcore.d2", "0"), "gm")
-    p["gd2"] = op.total(lambda path, nets, model: is_mos(model) and n["d2"] in (nets[0], nets[2]) and nets[0] != nets[2], "gds")
-    p["gpg"] = op.total(lambda path, nets, model: is_mos(model) and n["pg"] in (nets[0], nets[2])
-                        and nets[0] != nets[2], "gds")
-    xms = ("xpass.sp", "xpass.srs")
-    p["Gs"] = sum(op.mos("xpass", "xpass.vsg", xms, key) for key in ("gm", "gmb", "gds"))
-    p["gsb"] = op.mos("xpass", "xpass.vbs", ("xpass.srs", "xpass.sx"), "gds")
-    p["ks"] = 1.0
-    p["gmp"] = op.mos("xpass", "pg", ("vout", "vin"), "gm")
-    p["gmf1"] = op.mos("xpass", "xpass.gf", ("vout", "0"), "gm")
-    p["go"] = op.total(lambda path, nets, model: is_mos(model) and "vout" in (nets[0], nets[2]) and nets[0] != nets[2], "gds")
-    p["RF1"] = op.total(lambda path, nets, model: re.match(r"xdivider\.xrf1", path) is not None, "r_ac")
-    p["RF2"] = op.total(lambda path, nets, model: re.match(r"xdivider\.xrf2", path) is not None, "r_ac")
-    for key, value in p.items():
-        if not math.isfinite(value) or value < 0 or key != "ks" and value == 0:
-            raise ModelError(f"loop parameter {key} is {value}")
-    return p
-
-
-# loop equations of Regulator loop
-
-EQUATION_NODES = ["o1", "cg", "fv", "d2", "gf", "pg", "s", "o", "fb"]
-
-
-def loop_matrix(p, s):
-    """Admittance matrix of the nine node equations with the loop closed (v_in = v_fb)."""
-    k = {name: i for i, name in enumerate(EQUATION_NODES)}
-    y = np.zeros((9, 9), dtype=complex)
-
-    def add(row, column, value):
-        y[k[row], k[column]] += value
-
-    # o1
-    add("o1", "o1", p["g1"] + p["gfs"] + s * p["C_o1"] + s * p["Cm"])
-    add("o1", "fv", -s * p["Cm"])
-    add("o1", "gf", -p["gfs"])
-    add("o1", "cg", -p["Gcg"])
-    add("o1", "fb", -0.5 * p["Gm"])
-    # cg
-    add("cg", "cg", p["Gcg"] + p["gds_na"] + s * p["C_cg"] + s * p["Ca"])
-    add("cg", "o1", -p["gds_cg"])
-    add("cg", "o", -s * p["Ca"])
-    add("cg", "fb", -0.5 * p["Gm"])
-    # gfv
-    add("fv", "fv", 1 / p["Rfv"] + s * p["C_fv"] + s * p["Cm"])
-    add("fv", "o1", -s * p["Cm"])
-    # d2
-    add("d2", "d2", p["gm12"] + p["gd2"] + s * p["C_d2"])
-    add("d2", "o1", p["gm10"])
-    add("d2", "fv", p["gmfv"])
-    # gf
-    add("gf", "gf", p["gfs"] + s * p["C_gf"])
-    add("gf", "o1", -p["gfs"])
-    # pg
-    add("pg", "pg", p["gpg"] + s * p["C_pg"] + s * p["Cm2"])
-    add("pg", "d2", p["gm13"])
-    add("pg", "o", -s * p["Cm2"])
-    add("pg", "s", -p["ks"] * p["Gs"])
-    # srs
-    add("s", "s", p["Gs"] + p["gsb"] + s * p["C_s"] + s * p["Cs"])
-    add("s", "o", -s * p["Cs"])
-    # VOUT
-    feedback = 1 / p["RF1"] + s * p["CF1"]
-    add("o", "o", p["go"] + s * p["C_o"] + s * p["Cm2"] + s * p["Cs"] + s * p["Ca"] + feedback)
-    add("o", "pg", p["gmp"] - s * p["Cm2"])
-    add("o", "gf", p["gmf1"])
-    add("o", "s", -s * p["Cs"])
-    add("o", "cg", -s * p["Ca"])
-    add("o", "fb", -feedback)
-    # fb
-    add("fb", "fb", 1 / p["RF2"] + s * p["C_fb"] + feedback)
-    add("fb", "o", -feedback)
-    return y
-
-
-def poles(p):
-    """Natural frequencies (rad/s) of the closed loop: the roots of det(G + sC) of the nine equations."""
-    conductance = loop_matrix(p, 0.0).real
-    capacitance = (loop_matrix(p, 1.0) - loop_matrix(p, 0.0)).real
-    return np.linalg.eigvals(-np.linalg.solve(capacitance, conductance))
-
-
-def transfers(p, frequency):
-    """VOUT per unit of each injection: a voltage in series with the amplifier input, or a current into a node."""
-    result = {name: np.zeros(len(frequency), dtype=complex) for name in ("input", "o1", "pg", "o", "fb")}
-    k = {name: i for i, name in enumerate(EQUATION_NODES)}
-    for j, f in enumerate(frequency):
-        y = loop_matrix(p, 2j * np.pi * f)
-        drives = {"input": {"o1": 0.5 * p["Gm"], "cg": 0.5 * p["Gm"]}, "o1": {"o1": 1.0}, "pg": {"pg": 1.0},
-                  "o": {"o": 1.0}, "fb": {"fb": 1.0}}
-        for name, currents in drives.items():
-            rhs = np.zeros(9, dtype=complex)
-            for node, value in currents.items():
-                rhs[k[node]] = value
-            result[name][j] = np.linalg.solve(y, rhs)[k["o"]]
-    return result
-
-
 # mismatch parameters of the kit
-
-def models_folder():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise ModelError("PDK_ROOT is not set")
-    folder = pathlib.Path(pdk) / "ihp-sg13g2/libs.tech/ngspice/models"
-    if not folder.is_dir():
-        raise ModelError(f"{folder}: no such folder")
-    return folder
-
 
 def kit_parameter(text, name, source):
     match = re.search(rf"(?im)^\s*[.+]?\s*(?:param\s+)?{re.escape(name)}\s*=\s*([-+\d.e]+)", text)
@@ -702,11 +313,11 @@ def residue_volts(offset_volts, lsb_volts, latch_volts=0.0, weights=None):
 # the noise bench
 
 BLOCK_PORTS = {"o1.raw": ("xcore", "o1"), "pg.raw": ("xcore", "pg"), "pass_pg.raw": ("xpass", "pg"),
-               "pass_out.raw": ("xpass", "o"), "fb.raw": ("xdivider", "fb"), "switch.raw": ("xswitch", "input"),
+               "pass_out.raw": ("xpass", "vo"), "fb.raw": ("xdivider", "fb"), "switch.raw": ("xswitch", "input"),
                "ibc.raw": ("xbias", "ibc"), "ibp.raw": ("xbias", "ibp")}
 
 # where a unit of noise on a bias line goes, as currents sensed in the block deck's ac analysis
-BIAS_LINES = {"ibc": {"o1": "i(vo1_a)", "pg": "i(vpg_a)"}, "ibp": {"pg": "i(vpg_p)", "o": "i(vout_p)"}}
+BIAS_LINES = {"ibc": {"o1": "i(vo1_a)", "pg": "i(vpg_a)"}, "ibp": {"pg": "i(vpg_p)", "vo": "i(vout_p)"}}
 
 
 def block_device_groups(bench, block):
@@ -1017,12 +628,17 @@ def sample_bench():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("task", choices=["noise", "sample"])
+    tasks = parser.add_subparsers(dest="task", required=True)
+    tasks.add_parser("noise", help="the model bench of the sign-off configuration")
+    tasks.add_parser("sample", help="one seeded transistor sample against the model")
+    loop_report.add_arguments(tasks.add_parser("loop", help="margins of the loop model beside loop bench runs"))
     args = parser.parse_args(argv)
     if args.task == "noise":
         noise_bench()
-    else:
+    elif args.task == "sample":
         sample_bench()
+    else:
+        loop_report.report(args)
 
 
 if __name__ == "__main__":

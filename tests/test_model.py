@@ -1,19 +1,35 @@
-import importlib.util
+import importlib
 import math
 import pathlib
+import sys
 
 import numpy as np
 import pytest
 
-MODEL = pathlib.Path(__file__).resolve().parent.parent / "model" / "ldo_model.py"
+MODEL = pathlib.Path(__file__).resolve().parent.parent / "model"
+
+# the model's scripts import each other from their own folder, as when run from a bench
+sys.path.insert(0, str(MODEL))
 
 
 @pytest.fixture(scope="module")
 def model():
-    spec = importlib.util.spec_from_file_location("ldo_model", MODEL)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return importlib.import_module("ldo_model")
+
+
+@pytest.fixture(scope="module")
+def loop():
+    return importlib.import_module("loop")
+
+
+@pytest.fixture(scope="module")
+def spice():
+    return importlib.import_module("spice")
+
+
+@pytest.fixture(scope="module")
+def report():
+    return importlib.import_module("loop_report")
 
 
 # a loop near the sizes of the design at 1 mA
@@ -115,21 +131,76 @@ def test_search_follows_the_order_of_the_logic(model):
     assert code[0] == 20
 
 
-def test_loop_gains_at_low_frequency(model):
-    h = model.transfers(LOOP, np.array([10.0, 1e5]))
+def test_loop_gains_at_low_frequency(loop):
+    h = loop.transfers(LOOP, np.array([10.0, 1e5]))
     beta = LOOP["RF2"] / (LOOP["RF1"] + LOOP["RF2"])
     assert h["input"][0] == pytest.approx(-1 / beta, rel=1e-3)
     assert h["fb"][0] == pytest.approx(-LOOP["RF1"], rel=1e-3)
     assert h["o1"][0] == pytest.approx(-1 / (beta * LOOP["Gm"]), rel=1e-3)
     # second stage and pass device are held down by the loop
     assert abs(h["pg"][0]) < 1e-2 * abs(h["o1"][0])
-    assert abs(h["o"][0]) < 1e-2
+    assert abs(h["vo"][0]) < 1e-2
 
 
-def test_loop_is_stable_and_a_swapped_sign_is_not(model):
-    assert np.all(model.poles(LOOP).real < 0)
+def test_loop_is_stable_and_a_swapped_sign_is_not(loop):
+    assert np.all(loop.poles(LOOP).real < 0)
     swapped = dict(LOOP, Gm=-LOOP["Gm"])
-    assert np.any(model.poles(swapped).real > 0)
+    assert np.any(loop.poles(swapped).real > 0)
+
+
+def test_breaks_at_zero_volts_leave_the_loop_as_closed(loop):
+    closed = loop.equations(LOOP)
+    broken = loop.equations(LOOP, broken=True)
+    s = 2j * np.pi * 1e5
+    answers = []
+    for network in (closed, broken):
+        drive = np.zeros(network.size, dtype=complex)
+        drive[network.index["pg"]] = 1.0
+        answers.append(np.linalg.solve(network.g + s * network.c, drive)[network.index["vo"]])
+    assert answers[1] == pytest.approx(answers[0], rel=1e-9)
+
+
+def test_double_injection_of_a_one_stage_loop(loop):
+    # a transconductor from b into a, broken between them: the driver a sees its own and b's load
+    gm, ga, gb = 1e-3, 1e-5, 3e-5
+    network = loop.Network(["a", "b", "j"])
+    network.admittance("a", "0", g=ga)
+    network.admittance("b", "0", g=gb)
+    network.current("a", {"b": gm})
+    network.open_break("j", "b", "a")
+    gain = loop.tian(network, "j", "a", "b")
+    assert gain == pytest.approx(np.full(len(loop.FREQUENCY), gm / (ga + gb)), rel=1e-9)
+
+
+def test_margin_of_an_integrator_with_one_pole(loop):
+    s = 2j * np.pi * loop.FREQUENCY
+    pole = 2 * np.pi * 1e6
+    crossover = 2 * np.pi * 0.5e6
+    gain = crossover * math.hypot(1, crossover / pole) / (s * (1 + s / pole))
+    margin, where = loop.margin(gain)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(0.5)), abs=0.3)
+    assert where == pytest.approx(0.5e6, rel=0.01)
+    assert loop.count_crossings(gain) == 1
+
+
+def test_show_tables_read_with_cut_device_names(spice):
+    text = """v(vout) = 1.199077e+00
+     device n.xcore.xm1.nsg13_hv_
+      model xcore.xm1:sg13g2_hv_p
+        ids           5.03869e-06
+         gm            6.0519e-05
+"""
+    values, voltages = spice.shown(text)
+    assert voltages == {"vout": pytest.approx(1.199077)}
+    assert spice.lookup(values, "n.xcore.xm1.nsg13_hv_pmos")["gm"] == pytest.approx(6.0519e-05)
+
+
+def test_bench_case_lines_read_from_every_post_log(report, tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "post.log").write_text("* fb_1m_0p: phase margin 61.3 deg at 0.285 MHz\n"
+                                              "* out_10m_100p: phase margin 55.2 deg at 0.586 MHz\n")
+    cases = report.read_bench(tmp_path)
+    assert cases == {("fb", "1m", "0p"): (61.3, 0.285), ("out", "10m", "100p"): (55.2, 0.586)}
 
 
 def test_kit_mismatch_read_from_the_model_files(model, tmp_path):
@@ -150,8 +221,8 @@ def test_device_groups_of_the_amplifier(model):
     assert model.core_group(["xcore.tail", "xcore.tail", "xcore.tail"]) == "dummy"
 
 
-def test_netlist_flattened_with_inner_nets_named(model):
-    cells = model.read_subcircuits(""".subckt top a b
+def test_netlist_flattened_with_inner_nets_named(spice):
+    cells = spice.read_subcircuits(""".subckt top a b
 xu a n1 blk
 .ends top
 .subckt blk p q
@@ -160,15 +231,15 @@ xm1 q p q2 VSS sg13_hv_nmos w=1u
 c1 q2 VSS 10f
 .ends blk
 """)
-    leaves = model.flatten(cells, "top", {"xu"})
+    leaves = spice.flatten(cells, "top", {"xu"})
     assert leaves[0][:3] == ("xu.xm1", ["n1", "a", "xu.q2", "0"], "sg13_hv_nmos")
     assert leaves[0][3]["l"] == "2u"
-    assert model.spice_number(leaves[1][3]["value"]) == pytest.approx(10e-15)
+    assert spice.spice_number(leaves[1][3]["value"]) == pytest.approx(10e-15)
 
 
-def test_generator_listed_twice_adds_in_power(model):
+def test_generator_listed_twice_adds_in_power(spice):
     text = "onoise_total_n.x.nsg13_hv_pmos_flicker = 3.0e-06\nonoise_total_n.x.nsg13_hv_pmos_flicker = 4.0e-06\n"
-    assert model.printed(text)["onoise_total_n.x.nsg13_hv_pmos_flicker"] == pytest.approx(5e-6)
+    assert spice.printed(text)["onoise_total_n.x.nsg13_hv_pmos_flicker"] == pytest.approx(5e-6)
 
 
 # missing or garbled inputs
@@ -190,13 +261,13 @@ def test_missing_kit_file_fails(model, tmp_path):
         model.kit_mismatch(tmp_path)
 
 
-def test_garbled_rawfile_fails(model, tmp_path):
+def test_garbled_rawfile_fails(spice, tmp_path):
     path = tmp_path / "o1.raw"
     path.write_text("Title: x\nVariables:\n\t0\tfrequency\tfrequency\n\t1\tonoise_spectrum\tvoltage\nValues:\n 0\t1.0\n\tnan\n")
-    with pytest.raises(model.ModelError):
-        model.read_raw(path)
-    with pytest.raises(model.ModelError, match="no such file"):
-        model.read_raw(tmp_path / "none.raw")
+    with pytest.raises(spice.ModelError):
+        spice.read_raw(path)
+    with pytest.raises(spice.ModelError, match="no such file"):
+        spice.read_raw(tmp_path / "none.raw")
 
 
 def test_noise_without_generators_fails(model):
@@ -204,16 +275,43 @@ def test_noise_without_generators_fails(model):
         model.generators({"onoise_spectrum": np.ones(3)}, {"n.xcore.xm1.nsg13_hv_pmos": "pair"})
 
 
-def test_bench_outside_signoff_fails(model, monkeypatch):
+def test_bench_outside_signoff_fails(spice, monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
-    with pytest.raises(model.ModelError, match="command bench"):
-        model.Bench()
+    with pytest.raises(spice.ModelError, match="command bench"):
+        spice.Bench()
 
 
-def test_bad_spice_number_fails(model):
-    with pytest.raises(model.ModelError):
-        model.spice_number("ten")
+def test_bad_spice_number_fails(spice):
+    with pytest.raises(spice.ModelError):
+        spice.spice_number("ten")
+
+
+def test_device_missing_from_the_log_fails(spice):
+    with pytest.raises(spice.ModelError, match="not in the ngspice log"):
+        spice.lookup({"n.xcore.xm1.nsg13_hv_": {}}, "n.xcore.xm2.nsg13_hv_pmos")
+
+
+def test_loop_gain_without_a_crossing_fails(loop):
+    with pytest.raises(loop.ModelError, match="never crosses unity"):
+        loop.margin(np.full(len(loop.FREQUENCY), 0.5 + 0j))
+
+
+def test_log_without_every_load_fails(report):
+    with pytest.raises(report.ModelError, match="operating points found"):
+        report.parse_log("load 0.1m\nv(vout) = 1.2\nload 1m\nv(vout) = 1.2\n")
+
+
+def test_bench_without_case_lines_fails(report, tmp_path):
+    (tmp_path / "post.log").write_text("* no margin here\n")
+    with pytest.raises(report.ModelError, match="no post.log with case lines"):
+        report.read_bench(tmp_path)
+
+
+def test_table_without_a_bench_case_fails(report):
+    rows = [(("fb", "1m", "0p"), 61.9, 0.29e6)]
+    with pytest.raises(report.ModelError, match="no case fb_1m_0p"):
+        report.print_table(rows, [("Schematic", {("out", "1m", "0p"): (58.1, 0.592)})])
 
 
 def test_same_draw_reads_the_sweep_devices_in_the_sample(model):
