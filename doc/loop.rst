@@ -12,7 +12,7 @@ The second stage is xm10 into the diode xm12 (node d2), mirrored by xm13 onto th
 
 The slew-rate enhancer senses VOUT through Cs (xcs, 6 pF) into the common-gate device xms. Its current is copied 1:1 onto pg through xsd, xsl, xsld and xslo. For small signals this linear copy is a second Miller path from VOUT to pg, buffered by xms, and unlike Cm2 it has no feedthrough to the output. The class-B copy (xsm, xso, xsn, xsg) carries nothing at rest and has no small-signal gain. The paper treats its enhancer as outside the frequency response, but in this design the linear copy sets a zero near the crossover of the inner loop.
 
-The divider has RF1 = 2 RF2 (four and two units of 29.7 kohm rppd), so beta = RF2/(RF1 + RF2) = 1/3. CF1 across RF1 gives the zero z_f and the pole p_f of the paper's Eq. (1), and Cfb is the capacitance at fb. CF1 is 1 pF. The figures of this document and its model were made with CF1 at 0.1 pF, before the review of the third landing, and the model was not run again since. With 1 pF the loop bench fits z_f and p_f near 1.4 and 3.2 MHz at tt and gives a worst phase margin of 57.06 degrees (ff_hot, -20 C) against 53.11 (copies of the loop bench, 2026-12-25). It is made up of the 10 fF wire estimate and the body capacitance of the rppd units, 16.1 fF at each end of each unit from the area and perimeter terms of the kit's rppd model. The 286 fF at INN sits on the amplifier side of the switch.
+The divider has RF1 = 2 RF2 (four and two units of 29.7 kohm rppd), so beta = RF2/(RF1 + RF2) = 1/3. CF1 across RF1 gives the zero z_f and the pole p_f of the paper's Eq. (1), and Cfb is the capacitance at fb. CF1 is 1 pF. The figures of this document and its model were made with CF1 at 0.1 pF, before the review of the third landing, and they were not made again since. With 1 pF the loop bench fits z_f and p_f near 1.4 and 3.2 MHz at tt and gives a worst phase margin of 57.06 degrees (ff_hot, -20 C) against 53.11 (copies of the loop bench, 2026-12-25). It is made up of the 10 fF wire estimate and the body capacitance of the rppd units, 16.1 fF at each end of each unit from the area and perimeter terms of the kit's rppd model. The 286 fF at INN sits on the amplifier side of the switch.
 
 Two loops therefore close around the pass device. The outer loop runs from VOUT through the divider, the amplifier, the second stage and the pass device. The inner loop runs from VOUT through Ca, cg, o1, the second stage and the pass device. The loop testbench breaks the outer loop at fb and both loops together at VOUT, and it needs a margin at both breaks. A break at fb leaves the inner loop closed, so an unstable inner loop can show a good margin there.
 
@@ -127,14 +127,14 @@ Without a load capacitor the output pole lies above 100 MHz at every load. Note 
 Model
 -----
 
-doc/loop_model.py solves the nodal equations above with every device carried in full. Each MOS device contributes its gm, gmb and gds and its complete charge matrix (the intrinsic capacitances with their transcapacitances, the overlap capacitances and the junctions), and the script also includes the tail node, the mirror nodes drain B and xb, the switches and the latch input devices on o1, and the divider as six rppd units with their body capacitance. Only the enhancer's mirrors are taken as ideal current copies, and the steering switches on drain A contribute only their capacitance. The loop is then broken at fb and at VOUT with the same double injection and the same phase-margin rule as measure/loop_margin.py. The poles and zeros that the script prints are those of the voltage transfer with the loop side driven by an ideal source and a copy of its load placed on the return node. Their margins agree with the double injection to within 0.5 degrees in every case.
+The loop model is model/loop.py. It holds the nine equations above, which the model bench uses to shape the noise of each block (Model of offset, trim residue and noise), and a full network on the same nodes with every device carried in full. In the full network each MOS device contributes its gm, gmb and gds and its complete charge matrix (the intrinsic capacitances with their transcapacitances, the overlap capacitances and the junctions), and the network also includes the tail node, the mirror nodes drain B and xb, the switches and the latch input devices on o1, and the divider as six rppd units with their body capacitance. Only the enhancer's mirrors are taken as ideal current copies, and the steering switches on drain A contribute only their capacitance. The loop is then broken at fb and at VOUT with the same double injection and the same phase-margin rule as measure/loop_margin.py. The poles and zeros that the model prints are those of the voltage transfer with the loop side driven by an ideal source and a copy of its load placed on the return node. Their margins agree with the double injection to within 0.5 degrees in every case.
 
-The operating point is made of two DC solutions, both written and run by the script (`python3 doc/loop_model.py --out build/work/loop/model`). The first is the bias block alone, with the diodes that its three sinks feed in the regulator and a nodeset that selects its working state. It gives 1.0078, 1.0024 and 0.9986 uA on IBC, IBP and IBS. The second is the loop testbench's circuit with the fourteen level shifters replaced by ideal VIN-level sources (through 1 kohm) in the released state at mid-scale trim, and the bias block replaced by ideal sinks of those three currents. Both are found by gmin stepping. With the bias block in place the whole deck does not converge by DC. In a hand run at tt and 27 C, gmin and source stepping failed and ngspice's transient fallback left gfv 116 mV above vbn1 and the enhancer's 6 pF node unsettled. The script therefore rejects a log in which ngspice fell back on a transient, and an operating point with VOUT more than 10 mV from 1.2 V or gfv more than 30 mV from vbn1. The run used here has VOUT at 1.1997 V and gfv 14 mV below vbn1 at every load. The testbench runs in the table below take their operating point from the DC solution of the whole circuit, with the shifters and the bias block in place (Design review, R1). The sign-off run's margins are in the README's results table.
+The operating point is made of two DC solutions, both written and run by `python3 model/ldo_model.py loop --out build/work/loop/model`. The decks are in model/loop_report.py, and model/spice.py runs ngspice and reads its logs. The first is the bias block alone, with the diodes that its three sinks feed in the regulator and a nodeset that selects its working state. It gives 1.0078, 1.0024 and 0.9986 uA on IBC, IBP and IBS. The second is the loop testbench's circuit with the fourteen level shifters replaced by ideal VIN-level sources (through 1 kohm) in the released state at mid-scale trim, and the bias block replaced by ideal sinks of those three currents. Both are found by gmin stepping. With the bias block in place the whole deck does not converge by DC. In a hand run at tt and 27 C, gmin and source stepping failed and ngspice's transient fallback left gfv 116 mV above vbn1 and the enhancer's 6 pF node unsettled. The loop task therefore rejects a log in which ngspice fell back on a transient, and an operating point with VOUT more than 10 mV from 1.2 V or gfv more than 30 mV from vbn1. The run used here has VOUT at 1.1997 V and gfv 14 mV below vbn1 at every load. The loop task also breaks the nine equations at fb and at VOUT, with their values summed from the device values of the same deck, and prints their margins beside those of the full network. With CF1 at 1 pF, a run on 2026-12-25 gave the nine equations 72.0 to 74.4 degrees at fb and 59.8 to 73.4 degrees at VOUT, against 68.3 to 70.9 and 58.6 to 72.4 degrees in the full network, with crossovers about 3% and 10 to 11% higher. They leave out the mirror node, the tail node and the divider's body capacitance and give up to 3.7 degrees more margin, so the margins are taken from the full network only. The testbench runs in the table below take their operating point from the DC solution of the whole circuit, with the shifters and the bias block in place (Design review, R1). The sign-off run's margins are in the README's results table.
 
 Model against testbench
 -----------------------
 
-Each entry is the phase margin in degrees and the crossover in MHz. The table is printed by `python3 doc/loop_model.py --out build/work/loop/model --bench Schematic=build/work/loop/tt/spec --bench Extracted=build/work/loop/tt_ext/spec --sensitivity`, which also printed every other model figure in this section. The testbench columns are from `signoff sim signoff/ldo.toml loop --corner tt --at temp=27 --schematic --out build/work/loop/tt -j 2` (schematic of every block, worst 55.16 degrees at 0.586 MHz) and the same command without --schematic into build/work/loop/tt_ext (extracted core, worst 54.69 degrees at 0.562 MHz), both on the commit that set Cm2 to 12 pF.
+Each entry is the phase margin in degrees and the crossover in MHz. The model column and every other model figure in this section were printed by the same full network when it stood in doc/loop_model.py, with the options that are now `python3 model/ldo_model.py loop --out build/work/loop/model --bench Schematic=build/work/loop/tt/spec --bench Extracted=build/work/loop/tt_ext/spec --sensitivity`. The testbench columns are from `signoff sim signoff/ldo.toml loop --corner tt --at temp=27 --schematic --out build/work/loop/tt -j 2` (schematic of every block, worst 55.16 degrees at 0.586 MHz) and the same command without --schematic into build/work/loop/tt_ext (extracted core, worst 54.69 degrees at 0.562 MHz), both on the commit that set Cm2 to 12 pF.
 
 =====  ======  ======  =============  =============  =============
 Break  Load    C       Model          Schematic      Extracted
@@ -176,4 +176,4 @@ VOUT           4.7e-6, 0.0042 (o1), 0.0744 (boost), 0.657              0.0575 (b
                (mirror, divider)                                       (mirror, divider), 11.7 (z_ff)
 =============  ======================================================  =======================================================
 
-The labels come from the script's --sensitivity option, which raises one capacitance or transconductance at a time by 20% and prints the roots that move. The 11.7 MHz zero at the VOUT break moves with the transconductances of the second stage, the pass device and xmf1, and it is z_ff (9.11 MHz estimated). The 1.80 to 1.84 MHz pole and zero at the VOUT break are the Ca path and the copy of its load, and they nearly cancel. The boost corner is a doublet in both loops, so Cm raises G_2h above 64 kHz without costing phase. No case shows a stability fault: every margin is above 54 degrees and no case has a second unity crossing.
+The labels come from the --sensitivity option of the loop task, which raises one capacitance or transconductance at a time by 20% and prints the roots that move. The 11.7 MHz zero at the VOUT break moves with the transconductances of the second stage, the pass device and xmf1, and it is z_ff (9.11 MHz estimated). The 1.80 to 1.84 MHz pole and zero at the VOUT break are the Ca path and the copy of its load, and they nearly cancel. The boost corner is a doublet in both loops, so Cm raises G_2h above 64 kHz without costing phase. No case shows a stability fault: every margin is above 54 degrees and no case has a second unity crossing.

@@ -13,7 +13,7 @@ The block deck (model/blocks.sp) places each block alone at those voltages: the 
 Loop transfer
 -------------
 
-The nine node equations of the loop (o1, cg, gfv, d2, gf, pg, srs, VOUT and fb) are those of the small-signal section of the regulator loop document, closed with the amplifier input on fb. Their values come from the released operating point: the pair's Gm, the common-gate conductance, the second-stage and pass transconductances, the node capacitances summed from every device on the node, and Ca, Cm, Cm2, Cs and CF1 from the drawn capacitors. The model refuses an operating point at which the equations have a pole in the right half plane. Each block's noise enters where it is held: a voltage in series with the amplifier input, a current into o1, pg, VOUT or fb, or a bias line through its sensed transfer. The model's output noise is the sum in power of every shaped generator, integrated from 10 Hz to 100 kHz with the power-law rule of ngspice's own integration.
+The nine node equations of the loop (o1, cg, gfv, d2, gf, pg, srs, VOUT and fb) are those of the small-signal section of the regulator loop document. They are written in model/loop.py, next to the full network that gives the loop's margins on the same nodes, and are closed here with the amplifier input on fb. Their values come from the released operating point: the pair's Gm, the common-gate conductance, the second-stage and pass transconductances, the node capacitances summed from every device on the node, and Ca, Cm, Cm2, Cs and CF1 from the drawn capacitors. The model refuses an operating point at which the equations have a pole in the right half plane. Each block's noise enters where it is held: a voltage in series with the amplifier input, a current into o1, pg, VOUT or fb, or a bias line through its sensed transfer. The model's output noise is the sum in power of every shaped generator, integrated from 10 Hz to 100 kHz with the power-law rule of ngspice's own integration.
 
 Offset and search
 -----------------
@@ -235,3 +235,40 @@ Run: ``make model-sample`` (build/records/model_sample) on 2026-12-24, seeds 1 a
      - 30
 
 The model's offset is within 0.02 mV of the transistors on seed 1 and 0.21 to 0.30 mV high on seed 2 at every corner, so the difference is in the draw and not in the corner. The model leaves out the cascodes of the mirror, the tail and the second stage, and seed 2 is likely to draw more there. That reading was not checked by a run.
+
+Files and commands
+------------------
+
+The model's equations are kept apart from the netlists and the ngspice runs that feed them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - model/ldo_model.py
+     - offset, trim search and noise shaping, and the command line of the three tasks
+   * - model/loop.py
+     - the small-signal equations of the loop: the nine node equations, the full network, the double injection, margins, poles and zeros, and the estimates of the regulator loop document
+   * - model/loop_report.py
+     - the loop task's own DC decks (the bias block alone, then the loop testbench's circuit) and its margin table
+   * - model/spice.py
+     - reading of subcircuits, the kit's files, ngspice runs with their error check, and the reading of logs and rawfiles
+   * - model/released.sp, model/blocks.sp
+     - the released deck and the block deck of the noise task
+   * - model/sample.toml
+     - the configuration of ``make model-sample``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Run by
+   * - ``python3 model/ldo_model.py noise``
+     - the bench ``model`` of signoff/ldo.toml, and ``make trim-yield``
+   * - ``python3 model/ldo_model.py sample``
+     - model/sample.toml, through ``make model-sample``
+   * - ``python3 model/ldo_model.py loop --out FOLDER [--bench NAME=FOLDER] [--sensitivity]``
+     - hand runs for the regulator loop document, with the loop testbench's run folders as --bench
+
+The noise and sample tasks run only as command benches, because they read the header, netlist and run folder that the sign-off tool gives them. The loop task reads the cells and the kit directly and runs at tt and 27 C only.

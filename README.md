@@ -167,6 +167,6 @@ Records too long for the sign-off run are make targets, each with its own run fo
 | tests/ | pytest tests of the scripts, the logic bench, test inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the two configurations (ldo, ldo_core), the locked rows and the pending list |
 | records/, crossings/ | configurations of the records and of the crossings, run by make outside CI |
-| model/ | ldo_model.py (offset, trim residue and noise from block simulations), its decks and the configuration of model-sample |
+| model/ | ldo_model.py (offset, trim residue and noise from block simulations, and the command line of the loop task), loop.py (the loop's small-signal equations), loop_report.py (the loop's DC decks and margin table), spice.py (netlists and ngspice runs), the decks of the model bench and the configuration of model-sample |
 | flow/ | the trim logic's OpenROAD configuration, constraints and the script that runs the flow and reads its reports |
-| doc/ | datasheet (with datasheet.py, which writes its results table and plots), run_time.py (each bench's share of a whole run), design review, design failures, regulator loop (with loop_model.py), offset trim, model of offset, trim residue and noise, trim logic flow, crossings, the layout picture |
+| doc/ | datasheet (with datasheet.py, which writes its results table and plots), run_time.py (each bench's share of a whole run), design review, design failures, regulator loop, offset trim, model of offset, trim residue and noise, trim logic flow, crossings, the layout picture |
