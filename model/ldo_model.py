@@ -19,7 +19,7 @@ import sys
 import numpy as np
 
 import loop_report
-from loop import loop_parameters, poles, transfers
+from loop import loop_parameters, pair_gm, poles, transfers
 from spice import (ROOT, Bench, ModelError, OperatingPoint, device_prints, flatten, is_mos, models_folder, printed,
                    read_raw, read_table, spice_name, spice_number)
 
@@ -206,7 +206,7 @@ class TrimParts:
             rows = [(key, gm * size, current * size, sigma_vt, sigma_u, path)
                     for key, path, size, sigma_vt, sigma_u in entries]
             (self.dac if family == "dac" else self.fixed).extend(rows)
-        self.gm = op_gm(op)
+        self.gm = pair_gm(op)
         self.unit = sum(row[2] for row in self.dac if row[0] == 0)
         self.latch_sigma = latch_sigma(latch_leaves, kit)
 
@@ -240,12 +240,6 @@ class TrimParts:
         except KeyError:
             raise ModelError("the released deck printed no delvto and factuo of the amplifier's devices") from None
         return self.currents(shifts, factors)
-
-
-def op_gm(op):
-    gm1 = op.mos("xcore", "inp", ("da", "xcore.tail"), "gm")
-    gm2 = op.mos("xcore", "inn", ("db", "xcore.tail"), "gm")
-    return 2 * gm1 * gm2 / (gm1 + gm2)
 
 
 def latch_sigma(leaves, kit):
@@ -353,24 +347,15 @@ def regulator_leaves(bench):
             for path, nets, model, parameters in leaves]
 
 
-def noise_bench():
-    bench = Bench()
-    leaves = regulator_leaves(bench)
-
-    # whole regulator: operating point and .noise
+def block_simulations(bench, leaves):
+    """Operating point and .noise of the whole regulator, then each block alone at that operating point."""
     deck = bench.compose("released.sp", {"* model: operating point prints": device_prints(leaves),
                                          "* model: analyses": "noise v(vout) vref dec 20 10 100k 1\nprint all"})
-    text = bench.run("released", deck)
-    values = printed(text)
+    values = printed(bench.run("released", deck))
     op = OperatingPoint(leaves, values)
-    p = loop_parameters(op)
     if "onoise_total" not in values:
         raise ModelError("the released deck printed no onoise_total")
-    spice_rms = values["onoise_total"]
-    if np.any(poles(p).real > 0):
-        raise ModelError("the loop equations have a pole in the right half plane at this operating point")
 
-    # blocks at the same operating point
     voltages = {key: values.get(f"v({node})") for key, node in
                 (("v_inp", "xldo.inp"), ("v_inn", "xldo.inn"), ("v_vout", "vout"), ("v_da", "xldo.da"),
                  ("v_pg", "xldo.pg"), ("v_fb", "xldo.fb"), ("v_vref", "vref"), ("v_ibc", "xldo.ibc"),
@@ -393,6 +378,19 @@ def noise_bench():
         found = block_values.get(name)
         if found is None or abs(abs(found) - wanted) > window:
             raise ModelError(f"blocks: {what} is {found}, not {wanted:.6g}, so the block is not at the regulator's operating point")
+    return values, op
+
+
+def noise_bench():
+    bench = Bench()
+    leaves = regulator_leaves(bench)
+    values, op = block_simulations(bench, leaves)
+    p = loop_parameters(op)
+    spice_rms = values["onoise_total"]
+    if np.any(poles(p).real > 0):
+        raise ModelError("the loop equations have a pole in the right half plane at this operating point")
+
+    # each block's generators, shaped by the loop
     names, table = read_table(bench.folder / "lines.raw")
     lines = {name.lower(): table[:, k] for k, name in enumerate(names)}
 

@@ -66,14 +66,18 @@ class Network:
 
 # the nine equations
 
+def pair_gm(op):
+    """Gm of the input pair with an ideal tail."""
+    gm1 = op.mos("xcore", "inp", ("da", "xcore.tail"), "gm")
+    gm2 = op.mos("xcore", "inn", ("db", "xcore.tail"), "gm")
+    return 2 * gm1 * gm2 / (gm1 + gm2)
+
+
 def loop_parameters(op):
     """The values of the nine equations from an operating point of the flattened regulator."""
     n = LOOP_NODES
     explicit = {(n["cg"], n["vo"]), (n["o1"], n["gfv"]), (n["pg"], n["vo"]), (n["vo"], n["srs"]), (n["vo"], n["fb"])}
-    p = {}
-    gm1 = op.mos("xcore", "inp", ("da", "xcore.tail"), "gm")
-    gm2 = op.mos("xcore", "inn", ("db", "xcore.tail"), "gm")
-    p["Gm"] = 2 * gm1 * gm2 / (gm1 + gm2)
+    p = {"Gm": pair_gm(op)}
     cascode = ("da", "xcore.cg")
     p["Gcg"] = sum(op.mos("xcore", "xcore.vcg", cascode, key) for key in ("gm", "gmb", "gds"))
     p["gds_cg"] = op.mos("xcore", "xcore.vcg", cascode, "gds")
