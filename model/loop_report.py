@@ -296,4 +296,3 @@ def report(args):
     if args.sensitivity:
         sensitivity(points)
     print_table(rows, benches)
-
