@@ -39,7 +39,8 @@ set wr_singlescale
 set wr_vecnames
 save all
 set rejection_plots = ( )
-foreach code 0 32 63
+* mid-scale last, so the light load below starts from its seed
+foreach code 0 63 32
   alterparam code=$code
   reset
   .include released_seed.inc
@@ -64,10 +65,7 @@ let psrr_10k_db = -worst
 print psrr_10k_db
 
 * lightest load at mid-scale, for the datasheet only
-alterparam code=32
-alterparam iload=0.1m
-reset
-.include released_seed.inc
+alter iload dc = 0.1m
 op
 let released_fb = v(xldo.fb)
 let released_window = 0.04
