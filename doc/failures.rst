@@ -84,6 +84,9 @@ Output rises while VIN returns after a drop
 Load current source at power-up
    A 1 mA current source on VOUT pulled the output to -0.76 V while the pass device was held off. Fix: the enable and power-up benches load the output with a resistor.
 
+Model bench gave no value under the reference-switch fault
+   With tests/faults/reference_switch_on_cal_complement.patch applied, xsc stays on beside the fb switch in regulation, fb is tied to the reference through both switches and little of VOUT reaches the amplifier. The first seed of the model's released deck (model/released.sp) then found no operating point at tt. Dynamic gmin stepping stopped at a gmin of 9.29e-8 S, and a shunt of that size on every node put the hold-off's release at the same point (bias_ok between 0.74 and 0.86 V), so the loop had to settle in one step. True gmin and source stepping failed as well, and the transient fallback left VOUT at -0.13 V and the decision latch with DEC_V high. The model refuses a log with a transient fallback, so model_noise had no value at tt, while at ss_cold and ff_hot the stepping passed and the row failed at 96.48 and 98.4 %. Fix: the deck seeds twice. The first seed shrinks xsc, which is off in the released state, and the second solves the unchanged circuit from there without gmin stepping. `signoff sim signoff/ldo.toml model --corner tt,ss_cold,ff_hot --samples 0` printed the same figures as before on the clean design at the three corners, and on a copy with the patch applied it gave 98.23, 96.48 and 98.4 %.
+
 Blocks
 ------
 

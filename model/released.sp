@@ -23,6 +23,13 @@ cbok bok 0 5f
 .include $ROOT/benches/released_nodeset.inc
 
 .control
+* seed, first without the search switch
+* The first seed shrinks xsc, which is off in the released state, and the second solves the
+* unchanged circuit from there. With xsc on beside the fb switch, little of VOUT reaches the
+* amplifier, gmin stepping stops where the hold-off releases, and ngspice falls back to a short
+* transient that leaves VOUT near ground and the decision latch flipped.
+alter @n.xldo.xswitch.xsc.nsg13_hv_nmos[mult] = 1e-6
+.include $ROOT/benches/released_seed.inc
 .include $ROOT/benches/released_seed.inc
 op
 let released_fb = v(xldo.fb)
