@@ -6,7 +6,7 @@ The model in model/ldo_model.py predicts three things from the design's own size
 Parameters from block simulations
 ---------------------------------
 
-The released deck (model/released.sp) solves the whole regulator at 1 mA with code 31 and the half step on, checks that it is the released state (fb within 5 mV of VREF, the pass gate off VIN), and prints the operating point of every device (ids, gm, gmb, gds and the capacitances) together with the node voltages and bias currents. It then runs .noise on VOUT, which is the figure the model is compared with.
+The released deck (model/released.sp) solves the whole regulator at 1 mA with code 31 and the half step on. It reaches that state from two seeds, the first with the search's reference switch (xsc) shrunk, since that switch is off in the released state, and the second on the unchanged circuit. The deck then checks that it is the released state (fb within 5 mV of VREF, the pass gate off VIN), and prints the operating point of every device (ids, gm, gmb, gds and the capacitances) together with the node voltages and bias currents. It then runs .noise on VOUT, which is the figure the model is compared with.
 
 The block deck (model/blocks.sp) places each block alone at those voltages: the amplifier and second stage with o1 and pg held, the pass block with pg and VOUT held, the divider with fb held, the input switches open-circuit between INP and INN, and the bias block with its lines held. The deck fails unless drain B and the two bias currents land within 5 mV or 2 % of the regulator's values. A .noise analysis of each held port gives every device's noise density there, split into its thermal and flicker generators. An AC analysis gives the transfer from each bias line to o1, pg and VOUT.
 
