@@ -17,7 +17,7 @@ enable: whole regulator from EN, trim search in the loop
 .include ../cells/ldo_discharge.sp
 * 1 Tohm from every node, so nodes that float while the regulator is off still converge
 .option rshunt=1e12
-* KLU solves the matrix faster than the default solver; no .noise is run here
+* KLU: the enable run at tt took 155 s against 162 s with the same figures; no .noise here
 .option klu
 * trapezoidal integration takes fewer time points than gear on the search's edges
 .option method=trap
@@ -54,10 +54,6 @@ cload vout 0 {cload}
 set wr_singlescale
 set wr_vecnames
 save i(vload) v(vout) v(en) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vin) i(vdvdd) v(xldo.xanalog.pg) v(xldo.cal_d) v(xldo.run_d)
-* the co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit; at 7 the
-* enable run at tt took 4,571 time points against 7,886, with the same code and its figures
-* within 0.03 mV (2026-12-25)
-set xtrtol=7
 tran 10n 50u 0 50n uic
 meas tran ready_us when v(ready)=0.6 rise=1
 meas tran vout_final avg v(vout) from=42u to=46u

@@ -17,7 +17,7 @@ power_up: VIN ramps without DVDD
 .include ../cells/ldo_discharge.sp
 * 1 Tohm from every node, so nodes that float while the regulator is off still converge
 .option rshunt=1e12
-* KLU solves the matrix faster than the default solver; no .noise is run here
+* KLU: the enable run at tt took 155 s against 162 s with the same figures; no .noise here
 .option klu
 .param vdd=1.8 dvdd=1.2 iload=0.1m cload=1f
 
@@ -43,10 +43,6 @@ cload vout 0 {cload}
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout) v(xldo.xanalog.pg) v(ready) v(en) i(vload)
-* the co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit; at 7 the
-* enable run at tt took 4,571 time points against 7,886, with the same code and its figures
-* within 0.03 mV (2026-12-25)
-set xtrtol=7
 tran 10n 125u 0 50n uic
 meas tran vout_max_ramps max v(vout) from=0 to=125u
 let gap = v(vin) - v(xldo.xanalog.pg)

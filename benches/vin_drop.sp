@@ -17,7 +17,7 @@ vin_drop: VIN drops to 0 and returns with EN and DVDD high and the clock stopped
 .include ../cells/ldo_discharge.sp
 * 1 Tohm from every node, so nodes that float while VIN is away still converge
 .option rshunt=1e12
-* KLU solves the matrix faster than the default solver; no .noise is run here
+* KLU: the enable run at tt took 155 s against 162 s with the same figures; no .noise here
 .option klu
 * trapezoidal integration takes fewer time points than gear on the search's edges
 .option method=trap
@@ -49,10 +49,6 @@ cload vout 0 100p
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout) v(xldo.xanalog.pg) v(ready) v(en) i(vload)
-* the co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit; at 7 the
-* enable run at tt took 4,571 time points against 7,886, with the same code and its figures
-* within 0.03 mV (2026-12-25)
-set xtrtol=7
 tran 10n 118u 0 50n uic
 wrdata vin_drop_waveform.txt v(vin) v(vout) v(xldo.xanalog.pg) v(ready) v(en)
 

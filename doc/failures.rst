@@ -45,6 +45,9 @@ Ramp resistor in rhigh gave nan
 vin_drop made shorter (not kept)
    The vin_drop bench runs two whole enable sequences and was the longest single run. Three cuts changed what its rows judge or saved little. A drop 3.5 us after READY lifted VOUT to 176.9 mV at ss_cold as VIN returned, against 36.2 mV with the drop 14.5 us after READY. A restart window 4.5 us after READY read 1.90 mV against 0.99 mV 9.5 us after it, because VOUT still creeps by about 0.1 mV/us with the clock running. Stopping the first clock seven cycles earlier saved about 5% of the time points. The deck keeps its timing, and a real cut would need a deck that starts from the regulated state.
 
+Default trtol with the co-simulated logic (not kept)
+   ngspice lowers trtol from 7 to 1 for the whole circuit when an XSPICE device is present, and `set xtrtol=7` keeps the default. The enable run at tt then took 4,571 time points against 7,886 and 104 s against 162 s, with the same code and figures within 0.03 mV, but one of nine mismatch samples at tt ended on code 33 against 32 (its last decision at the margin, 1.49 against 3.28 mV). A copy of vin_drop with the drop 2.5 us after READY stopped with 'timestep too small' at 0.19 us at ss_cold, and with the KLU solver as well it stopped on a time reversal in the Icarus interface, which cannot step back. The same copy ran through at trtol 1. Fix: the decks with the logic keep ngspice's trtol of 1 and use KLU, with which the enable run at tt took 155 s against 162 s with the same figures.
+
 Latch bench stopped with timestep too small
    6 of the latch bench's 24 runs stopped with 'timestep too small' at the strobe node 20 to 50 ns after a rising strobe, as the latch regenerated. A strobe load, the level shifter as driver, no node shunts and a 2 ns step limit each moved the stop elsewhere. Fix: the bench tightens chgtol to 1e-16 and abstol to 1e-13. At tt all 8 runs then completed, seed 1 among them, and the other seven moved by at most 0.24 mV. Every run of the later record at three corners completed.
 
