@@ -35,12 +35,11 @@ cbok bok 0 5f
 
 .control
 save all @n.xldo.xdivider.xrf2b.nr1[ibody]
-
-* one seed at 1 mA; each load then starts from its nodesets, so the circuit is not reloaded
-.include released_seed.inc
 set released = ( )
 foreach load 0.1m 0.3m 1m 3m 10m
-  alter iload dc = $load
+  alterparam iload = $load
+  reset
+  .include released_seed.inc
   op
   set released = ( $released $curplot )
   let released_fb = v(xldo.fb)

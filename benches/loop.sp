@@ -65,11 +65,10 @@ cload vout 0 {cload}
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-
-* one seed at 1 mA; each load then starts from its nodesets, so the circuit is not reloaded
-.include loop_seed.inc
 foreach load 0.1m 1m 10m
-  alter iload dc = $load
+  alterparam iload = $load
+  reset
+  .include loop_seed.inc
   op
   let released_fb = v(fb)
   let released_window = 0.005

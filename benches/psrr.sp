@@ -39,8 +39,7 @@ set wr_singlescale
 set wr_vecnames
 save all
 set rejection_plots = ( )
-* mid-scale last, so the light load below starts from its seed
-foreach code 0 63 32
+foreach code 0 32 63
   alterparam code=$code
   reset
   .include released_seed.inc
@@ -65,7 +64,10 @@ let psrr_10k_db = -worst
 print psrr_10k_db
 
 * lightest load at mid-scale, for the datasheet only
-alter iload dc = 0.1m
+alterparam code=32
+alterparam iload=0.1m
+reset
+.include released_seed.inc
 op
 let released_fb = v(xldo.fb)
 let released_window = 0.04

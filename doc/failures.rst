@@ -48,6 +48,9 @@ vin_drop made shorter (not kept)
 Default trtol with the co-simulated logic (not kept)
    ngspice lowers trtol from 7 to 1 for the whole circuit when an XSPICE device is present, and `set xtrtol=7` keeps the default. The enable run at tt then took 4,571 time points against 7,886 and 104 s against 162 s, with the same code and figures within 0.03 mV, but one of nine mismatch samples at tt ended on code 33 against 32 (its last decision at the margin, 1.49 against 3.28 mV). A copy of vin_drop with the drop 2.5 us after READY stopped with 'timestep too small' at 0.19 us at ss_cold, and with the KLU solver as well it stopped on a time reversal in the Icarus interface, which cannot step back. The same copy ran through at trtol 1. Fix: the decks with the logic keep ngspice's trtol of 1 and use KLU, with which the enable run at tt took 155 s against 162 s with the same figures.
 
+One seed for a whole load sweep (not kept)
+   dc, loop and psrr solve several loads or codes, each after a reload, a seed and a second reload, and each seed starts from the nodesets of the one before. Seeding once and stepping the load source with alter took a dc run from about 25 s to 11 s with the same figures at tt and ss_cold. In the clean-clone run of commit 301049b the single seed, at 1 mA, found no operating point for mismatch sample 3 at ss_cold, so untrimmed_error had no value, where the old sweep's first seed, at 0.1 mA, had converged on every sample. The decks seed at every point again. A code sweep cannot share a seed either, because a code change flips level shifters that the seed's nodesets hold, and trim_dac's operating point then fell back to a transient one.
+
 Latch bench stopped with timestep too small
    6 of the latch bench's 24 runs stopped with 'timestep too small' at the strobe node 20 to 50 ns after a rising strobe, as the latch regenerated. A strobe load, the level shifter as driver, no node shunts and a 2 ns step limit each moved the stop elsewhere. Fix: the bench tightens chgtol to 1e-16 and abstol to 1e-13. At tt all 8 runs then completed, seed 1 among them, and the other seven moved by at most 0.24 mV. Every run of the later record at three corners completed.
 
