@@ -251,5 +251,5 @@ The third landing was reviewed from the run folders of a clean-clone run of the 
    * - N9
      - The whole run took 1518 s, the enable bench about 6,500 of its 10,600 core-seconds, and the conditions of N1 to N4 did not fit as more enable runs.
      - moderate
-     - The release bench starts from the held-off state after the search (code and last decision through the real shifters) and runs 16.6 us, and the supply_ramp bench 3 us. The enable bench lost its runs at 100 pF. vin_drop was not shortened, since each cut changed what its rows judge (Design failures, vin_drop made shorter). Each run prints its start, and `make run-time` tables each bench's share.
-     - the README's run-time table: 2937 s and 21,291 core-seconds on this machine, enable 9,788 (30 runs), release 2,315 (72 runs), vin_drop 1,888 (3 runs), supply_ramp 255 (18 runs); over the 30 minutes and 12,000 core-seconds, and listed in signoff/pending.
+     - The release bench starts from the held-off state after the search (code and last decision through the real shifters) and runs 16.6 us, and the supply_ramp bench 3 us. The enable bench lost its runs at 100 pF. vin_drop was not shortened, since each cut changed what its rows judge (Design failures, vin_drop made shorter). The decks with the co-simulated logic use the KLU solver. Each run prints its start, and `make run-time` tables each bench's share.
+     - the README's run-time table: 1296 s and 9,065 core-seconds in the clean-clone run of commit 6f43b32 (enable 3,685 for 30 runs, release 1,117 for 72, vin_drop 842 for 3, supply_ramp 121 for 18), within the 30 minutes and the 12,000 core-seconds. The run of a2707fe on the same benches took 2937 s and 21,291 core-seconds, and its unchanged benches ran 2.0 to 2.7 times slower than in this one.

@@ -57,7 +57,7 @@ The core (error amplifier with its trim DAC, second stage, Ca and Cm) is drawn b
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit a2707fe with an empty HOME on 2026-12-25 (2937 s on 8 cores): the whole `signoff run signoff/ldo.toml`, with the core simulated from its extraction and every other block from its schematic (the tool's table says 'on the schematic' for that mix). The limits are the specification's; the project's own rows come from its design reviews. Rows not met are listed in signoff/pending. The drawn core's own configuration, `signoff run signoff/ldo_core.toml`, ended SIGNOFF PASS in the same run (zero DRC errors, LVS matched, core_trim range 16.4 mV least at ss_cold -20 C, planted layout fault caught). Of the three planted faults of signoff/ldo.toml, the circuit fault on the noise row and the logic fault on the logic bench were caught. The circuit fault on the model's noise row was not: under it the model bench found no operating point at tt, so the row gave no value there (98.4 and 96.5 % off .noise at ss_cold and ff_hot), and the fault stands in signoff/pending as a listed miss. The same figures, with the noise budget and the main curves, are in the datasheet (doc/).
+Every figure below is from `.ci/run` on a clean clone of commit 6f43b32 with an empty HOME on 2026-12-25 (1296 s on 8 cores): the whole `signoff run signoff/ldo.toml`, with the core simulated from its extraction and every other block from its schematic (the tool's table says 'on the schematic' for that mix). The limits are the specification's; the project's own rows come from its design reviews. Rows not met are listed in signoff/pending. The drawn core's own configuration, `signoff run signoff/ldo_core.toml`, ended SIGNOFF PASS in the same run (zero DRC errors, LVS matched, core_trim range 16.44 mV least at ss_cold -20 C, planted layout fault caught). The three planted faults of signoff/ldo.toml were caught: the circuit fault on the noise row (89.95 uVrms at ss_cold and 85 C), the circuit fault on the model's noise row (the model 96.48 to 98.4 % off .noise at the three corners) and the logic fault on the logic bench. The same figures, with the noise budget and the main curves, are in the datasheet (doc/).
 
 | row | limit | figure | where |
 |---|---|---|---|
@@ -108,38 +108,38 @@ Release: `signoff run signoff/ldo.toml --release` was not run on this commit. Th
 
 ### Run time
 
-Each ngspice run and command bench prints its start, and `make run-time` (doc/run_time.py) tables the runs of the last whole run by bench. The table below is from the clean-clone run above. Each run takes one core, so a bench's core-seconds are the sum of its runs' spans. DRC, LVS and extraction of the drawn core are not in the table (DRC 20 s, LVS 5 s, extraction 5 s and the layout fault 7 s of wall time, one core each).
+Each ngspice run and command bench prints its start, and `make run-time` (doc/run_time.py) tables the runs of the last whole run by bench. The table below is from the clean-clone run above. Each run takes one core, so a bench's core-seconds are the sum of its runs' spans. DRC, LVS and extraction of the drawn core are not in the table (DRC 7 s, LVS 3 s, extraction 3 s and the layout fault 4 s of wall time, one core each).
 
-<!-- written by doc/run_time.py from the clean-clone .ci/run of commit a2707fe, 2026-12-25; edit the generator, not this table -->
+<!-- written by doc/run_time.py from the clean-clone .ci/run of commit 6f43b32, 2026-12-25; edit the generator, not this table -->
 
 | configuration | stage | bench | runs | core-seconds | share | longest run |
 |---|---|---|---|---|---|---|
-| ldo | sign-off | enable | 30 | 9788 | 46.0 % | 405 s (tt_vdd_1.8_sample_2) |
-| ldo | sign-off | release | 72 | 2315 | 10.9 % | 40 s (tt_cload_1f_iload_0.1m_temp_-20_vdd_2.0) |
-| ldo | sign-off | vin_drop | 3 | 1888 | 8.9 % | 639 s (ss_cold) |
-| ldo | sign-off | dc | 42 | 1879 | 8.8 % | 64 s (ff_hot_vdd_1.8_sample_2) |
-| ldo | sign-off | power_up | 6 | 1294 | 6.1 % | 228 s (ff_hot_cload_1f_iload_0.1m) |
-| ldo | sign-off | trim_dac | 9 | 1006 | 4.7 % | 138 s (tt_temp_-20) |
-| ldo | sign-off | psrr | 9 | 632 | 3.0 % | 77 s (tt_temp_-20_vdd_1.8) |
-| ldo | sign-off | load_step | 9 | 623 | 2.9 % | 83 s (ss_cold_temp_27) |
-| ldo | sign-off | loop | 9 | 618 | 2.9 % | 87 s (tt_temp_85) |
-| ldo | sign-off | supply_ramp | 18 | 255 | 1.2 % | 18 s (ss_cold_cload_100p_iload_0.1m_vdd_1.5) |
-| ldo_core | sign-off | core_trim | 9 | 200 | 0.9 % | 28 s (tt_temp_27) |
-| ldo | sign-off | model | 3 | 158 | 0.7 % | 54 s (ss_cold) |
-| ldo | sign-off | noise | 9 | 154 | 0.7 % | 22 s (ss_cold_temp_-20) |
-| ldo | sign-off | small_step | 3 | 123 | 0.6 % | 43 s (ss_cold) |
-| ldo | faults/reference_switch_on_cal_complement/run | model | 3 | 119 | 0.6 % | 43 s (tt) |
-| ldo | faults/ramp_bypass_on_ready_complement/run | noise | 9 | 108 | 0.5 % | 13 s (tt_temp_-20) |
-| ldo | sign-off | trim_flow | 1 | 101 | 0.5 % | 101 s (tt) |
-| ldo | sign-off | startup | 3 | 28 | 0.1 % | 10 s (ss_cold) |
-| ldo | sign-off | trim_logic | 1 | 1 | 0.0 % | 1 s (tt) |
-| ldo | faults/decision_sense_swapped/run | trim_logic | 1 | 1 | 0.0 % | 1 s (tt) |
-| all | | | 249 | 21291 | 100 % | |
+| ldo | sign-off | enable | 30 | 3685 | 40.7 % | 140 s (ff_hot) |
+| ldo | sign-off | release | 72 | 1117 | 12.3 % | 20 s (tt_cload_100p_iload_0.1m_temp_-20_vdd_1.8) |
+| ldo | sign-off | dc | 42 | 928 | 10.2 % | 29 s (ff_hot_vdd_1.8_sample_2) |
+| ldo | sign-off | vin_drop | 3 | 842 | 9.3 % | 286 s (tt) |
+| ldo | sign-off | power_up | 6 | 550 | 6.1 % | 96 s (tt_cload_100p_iload_0.1m) |
+| ldo | sign-off | trim_dac | 9 | 443 | 4.9 % | 55 s (ff_hot_temp_27) |
+| ldo | sign-off | psrr | 9 | 309 | 3.4 % | 39 s (ss_cold_temp_-20_vdd_1.8) |
+| ldo | sign-off | loop | 9 | 284 | 3.1 % | 33 s (tt_temp_85) |
+| ldo | sign-off | load_step | 9 | 230 | 2.5 % | 27 s (ss_cold_temp_27) |
+| ldo | sign-off | supply_ramp | 18 | 121 | 1.3 % | 8 s (tt_cload_100p_iload_0.1m_vdd_1.5) |
+| ldo | sign-off | model | 3 | 95 | 1.0 % | 37 s (ss_cold) |
+| ldo_core | sign-off | core_trim | 9 | 89 | 1.0 % | 10 s (ss_cold_temp_-20) |
+| ldo | faults/reference_switch_on_cal_complement/run | model | 3 | 80 | 0.9 % | 29 s (ss_cold) |
+| ldo | sign-off | noise | 9 | 75 | 0.8 % | 9 s (tt_temp_-20) |
+| ldo | faults/ramp_bypass_on_ready_complement/run | noise | 9 | 73 | 0.8 % | 10 s (tt_temp_-20) |
+| ldo | sign-off | trim_flow | 1 | 64 | 0.7 % | 64 s (tt) |
+| ldo | sign-off | small_step | 3 | 63 | 0.7 % | 22 s (tt) |
+| ldo | sign-off | startup | 3 | 14 | 0.2 % | 5 s (ff_hot) |
+| ldo | sign-off | trim_logic | 1 | 0 | 0.0 % | 0 s (tt) |
+| ldo | faults/decision_sense_swapped/run | trim_logic | 1 | 0 | 0.0 % | 0 s (tt) |
+| all | | | 249 | 9065 | 100 % | |
 
-Wall time of the checks of ldo_core: drc 20 s, faults 7 s, lvs 5 s, pex 5 s, spec 42 s.
-Wall time of the checks of ldo: faults 83 s, spec 2761 s.
+Wall time of the checks of ldo_core: drc 7 s, faults 4 s, lvs 3 s, pex 3 s, spec 22 s.
+Wall time of the checks of ldo: faults 55 s, spec 1189 s.
 
-On this machine the runs were slower than in the clean run of b1d2432 (1518 s and about 10,600 core-seconds), where an enable run took about 190 s and a vin_drop run about 440 s: here they took 326 s and 629 s on average. The whole run is over the 30 minutes and the 12,000 core-seconds that the project allows, and stands in signoff/pending. At the pace of the b1d2432 run the release bench's 72 runs would take about 1,350 core-seconds and the enable bench, now 30 runs instead of 34, about 5,700.
+The whole run took 1296 s on 8 cores and its runs 9,065 core-seconds, within the 30 minutes and the 12,000 core-seconds that the project allows. On two cores the same runs would take about 76 minutes. The clean-clone run of commit a2707fe on the same benches took 2937 s and 21,291 core-seconds. Most of that difference is the machine's pace on the day, not the decks: the benches whose decks did not change ran 2.0 to 2.7 times faster (release 72 runs 2,315 against 1,117 core-seconds, dc 1,879 against 928, trim_dac 1,006 against 443, load_step 623 against 230). The decks with the co-simulated logic (enable, vin_drop, power_up) now use the KLU solver, which took an enable run at tt from 162 to 155 s on an idle core with the same figures. Two other cuts were tried and not kept, ngspice's default trtol with the logic and one seed for a whole load sweep (both in Design failures). On a machine as slow as that of the a2707fe run the whole run would again take about 45 minutes.
 
 ## Use
 
@@ -151,7 +151,7 @@ The tests (the logic's self-checking bench in Icarus, the layout rule script on 
 
     make test
 
-CI runs `.ci/run`, which installs what it uses, builds with make (the trim logic and the core's GDS), runs `make test`, then `signoff run signoff/ldo_core.toml` and `signoff run signoff/ldo.toml`, and prints signoff/pending. The project needs the sign-off command `signoff`; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. .ci/run prints the time of the whole run on its last line: 2937 s on a clean clone of commit a2707fe with 8 cores and an empty HOME on 2026-12-25 (make test: 2700 logic checks and 231 pytest tests passed; ldo_core SIGNOFF PASS; ldo SIGNOFF OPEN with every row met except divider_ratio, which stands in signoff/pending with the search latch's offset, the planted fault that was not caught and the run time). The spec check of signoff/ldo.toml took 2761 s of it.
+CI runs `.ci/run`, which installs what it uses, builds with make (the trim logic and the core's GDS), runs `make test`, then `signoff run signoff/ldo_core.toml` and `signoff run signoff/ldo.toml`, and prints signoff/pending. The project needs the sign-off command `signoff`; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. .ci/run prints the time of the whole run on its last line: 1296 s on a clean clone of commit 6f43b32 with 8 cores and an empty HOME on 2026-12-25 (make test: 2700 logic checks and 241 pytest tests passed; ldo_core SIGNOFF PASS; ldo SIGNOFF OPEN with every row met except divider_ratio, which stands in signoff/pending with the search latch's offset and two finds that no row judges yet). The spec check of signoff/ldo.toml took 1189 s of it.
 
 Records too long for the sign-off run are make targets, each with its own run folder under build/records/: `make null-sweep` (the trim search against the DC null code on the fixed-seed samples), `make latch-offset` (the search latch alone), `make search-capacitance` (o1's capacitance in the search state), `make release-signs` (the release on seeded samples, with the last decision of the search and the output error at the corner's own supply), `make reference-direct` (the input switches against the reference tied straight to the amplifier), `make trim-yield` (the model's offset and search over 10,000 seeded samples at each corner), `make model-sample` (seeded transistor samples beside the model's prediction), `make flow` and `make flow-sim` (the trim logic through the kit's OpenROAD flow, and the logic bench on its routed netlist) and `make crossings` (the shortest benches at the crossings of the ranges). `make datasheet` writes the datasheet's results table and plots from the run folders of the sign-off run. The results are recorded in the documents Offset trim, Model of offset, trim residue and noise, Trim logic flow and Crossings of the ranges under doc/.
 
