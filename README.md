@@ -104,7 +104,7 @@ The stretch row quiescent_corners prints the quiescent current outside typical f
 
 Records outside the sign-off run, 2026-12-25 (Offset trim), were made before the review of the third landing, with the 1 Gohm node shunt, the earlier release and READY at cycle 24, and were not run again: the trim search against the DC null code ended within one code of the null in 24 of 24 searches, with output error after trim -2.05 to 2.90 mV; the search latch's offset is over its row (1.23 to 1.90 mV sigma against 0.8, listed).
 
-Release: `signoff run signoff/ldo.toml --release` was not run on this commit. The session's time went to a second clean run, after the first (commit 21e3f8f) had failed on trim_range, and a release run takes as long as the whole run. The release bar admits no open item, and divider_ratio, the latch offset and the planted fault listed in signoff/pending are open, so runnel-quiet is not released.
+Release: `signoff run signoff/ldo.toml --release` on the same clean clone of commit 6f43b32 (2026-12-25) ended SIGNOFF FAIL, exit 1. Its spec check met 33 of 34 rows with the figures above, and all three planted faults were caught. The one row it failed is divider_ratio (2.27 at ff_hot and 85 C against at least 3), which signoff/pending lists as out of reach by analysis, and the release bar admits no open item. runnel-quiet is therefore not released.
 
 ### Run time
 
