@@ -12,17 +12,20 @@ from spice import ModelError
 LOADS = ["0.1m", "1m", "10m"]
 CAPACITANCES = [0.0, 100e-12]
 
-# The bias block is solved alone, with the diodes that its sinks feed in the regulator and a
-# nodeset that selects its working state, since in the whole deck its zero-current state stops
-# gmin and source stepping. Its three currents then feed the loop deck as ideal sinks.
-BIAS_DECK = """bias block alone, its sinks into the diodes they feed
-.lib {models}/cornerMOSlv.lib mos_tt
+# kit models and options of both decks
+HEADER = """.lib {models}/cornerMOSlv.lib mos_tt
 .lib {models}/cornerMOShv.lib mos_tt
 .lib {models}/cornerRES.lib res_typ
 .lib {models}/cornerCAP.lib cap_typ
 .option reltol=1e-4 method=gear
 .temp 27
-.include {cells}/ldo_bias.sp
+"""
+
+# The bias block is solved alone, with the diodes that its sinks feed in the regulator and a
+# nodeset that selects its working state, since in the whole deck its zero-current state stops
+# gmin and source stepping. Its three currents then feed the loop deck as ideal sinks.
+BIAS_DECK = """bias block alone, its sinks into the diodes they feed
+{header}.include {cells}/ldo_bias.sp
 .option rshunt=1e12
 vin vin 0 1.8
 vh vh 0 1.8
@@ -56,13 +59,7 @@ BLOCKS = {"xswitch", "xcore", "xpass", "xdivider", "xlatch"}
 CELL_FILES = ["ldo_bias.sp", "ldo_switch.sp", "ldo_core.sp", "ldo_pass.sp", "ldo_divider.sp", "ldo_latch.sp"]
 
 DECK = """loop bench circuit at its dc solution, logic from ideal vin-level sources
-.lib {models}/cornerMOSlv.lib mos_tt
-.lib {models}/cornerMOShv.lib mos_tt
-.lib {models}/cornerRES.lib res_typ
-.lib {models}/cornerCAP.lib cap_typ
-.option reltol=1e-4 method=gear
-.temp 27
-{includes}
+{header}{includes}
 .option rshunt=1e12
 .param vdd=1.8 iload=1m
 
@@ -114,7 +111,7 @@ def leaves():
 
 
 def bias_currents(folder):
-    deck = BIAS_DECK.format(models=spice.models_folder(), cells=spice.ROOT / "cells")
+    deck = BIAS_DECK.format(header=HEADER.format(models=spice.models_folder()), cells=spice.ROOT / "cells")
     values, voltages = parse_log(spice.run(folder, "bias", deck), ["bias"])["bias"][:2]
     if voltages.get("bok_v", 0) < 1.7:
         raise ModelError("the bias block alone did not reach its working state")
@@ -137,7 +134,7 @@ def write_deck(folder, currents, devices):
     prints = "\n".join("  " + line for line in spice.device_prints(devices, top=None).splitlines())
 
     includes = "\n".join(f".include {spice.ROOT / 'cells' / name}" for name in CELL_FILES)
-    deck = DECK.format(models=spice.models_folder(), includes=includes, logic="\n".join(logic), circuit=CIRCUIT,
+    deck = DECK.format(header=HEADER.format(models=spice.models_folder()), includes=includes, logic="\n".join(logic), circuit=CIRCUIT,
                        loads=" ".join(LOADS), shows="\n".join(shows), prints=prints,
                        **{k: f"{v:.6g}" for k, v in currents.items()})
     (folder / "op.sp").write_text(deck)
