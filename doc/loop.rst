@@ -127,7 +127,7 @@ Without a load capacitor the output pole lies above 100 MHz at every load. Note 
 Model
 -----
 
-The loop model is model/loop.py. It holds the nine equations above, which the model bench uses to shape the noise of each block (Model of offset, trim residue and noise), and a full network on the same nodes with every device carried in full. In the full network each MOS device contributes its gm, gmb and gds and its complete charge matrix (the intrinsic capacitances with their transcapacitances, the overlap capacitances and the junctions), and the network also includes the tail node, the mirror nodes drain B and xb, the switches and the latch input devices on o1, and the divider as six rppd units with their body capacitance. Only the enhancer's mirrors are taken as ideal current copies, and the steering switches on drain A contribute only their capacitance. The loop is then broken at fb and at VOUT with the same double injection and the same phase-margin rule as measure/loop_margin.py. The poles and zeros that the model prints are those of the voltage transfer with the loop side driven by an ideal source and a copy of its load placed on the return node. Their margins agree with the double injection to within 0.5 degrees in every case.
+The loop model is model/loop.py. It holds the nine equations above, which the model bench uses to shape the noise of each block (Model of offset, trim residue and noise), and a full network on the same nodes with every device carried in full. In the full network each MOS device contributes its gm, gmb and gds and its complete charge matrix (the intrinsic capacitances with their transcapacitances, the overlap capacitances and the junctions), and the network also includes the tail node, the mirror nodes drain B and xb, the switches and the latch input devices on o1, and the divider as six rppd units with their body capacitance. Only the enhancer's mirrors are taken as ideal current copies, and the steering switches on drain A contribute only their capacitance. The loop is then broken at fb and at VOUT, with the double injection of measure/loop_margin.py (the model calls its loop_gain) and the same phase-margin interpolation. The poles and zeros that the model prints are those of the voltage transfer with the loop side driven by an ideal source and a copy of its load placed on the return node. Their margins agree with the double injection to within 0.5 degrees in every case.
 
 The operating point is made of two DC solutions, both written and run by `python3 model/ldo_model.py loop --out build/work/loop/model`. The decks are in model/loop_report.py, and model/spice.py runs ngspice and reads its logs. The first is the bias block alone, with the diodes that its three sinks feed in the regulator and a nodeset that selects its working state. It gives 1.0078, 1.0024 and 0.9986 uA on IBC, IBP and IBS. The second is the loop testbench's circuit with the fourteen level shifters replaced by ideal VIN-level sources (through 1 kohm) in the released state at mid-scale trim, and the bias block replaced by ideal sinks of those three currents. Both are found by gmin stepping. With the bias block in place the whole deck does not converge by DC. In a hand run at tt and 27 C, gmin and source stepping failed and ngspice's transient fallback left gfv 116 mV above vbn1 and the enhancer's 6 pF node unsettled. The loop task therefore rejects a log in which ngspice fell back on a transient, and an operating point with VOUT more than 10 mV from 1.2 V or gfv more than 30 mV from vbn1. The run used here has VOUT at 1.1997 V and gfv 14 mV below vbn1 at every load. The loop task also breaks the nine equations at fb and at VOUT, with their values summed from the device values of the same deck, and prints their margins beside those of the full network. With CF1 at 1 pF, a run on 2026-12-25 gave the nine equations 72.0 to 74.4 degrees at fb and 59.8 to 73.4 degrees at VOUT, against 68.3 to 70.9 and 58.6 to 72.4 degrees in the full network, with crossovers about 3% and 10 to 11% higher. They leave out the mirror node, the tail node and the divider's body capacitance and give up to 3.7 degrees more margin, so the margins are taken from the full network only. The testbench runs in the table below take their operating point from the DC solution of the whole circuit, with the shifters and the bias block in place (Design review, R1). The sign-off run's margins are in the README's results table.
 

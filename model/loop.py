@@ -7,10 +7,15 @@ same nodes and the same breaks.
 
 import math
 import re
+import sys
 
 import numpy as np
 
-from spice import ModelError, is_mos, lookup
+from spice import ROOT, ModelError, is_mos, lookup
+
+# the loop bench's own double-injection formula
+sys.path.insert(0, str(ROOT / "measure"))
+from loop_margin import loop_gain  # noqa: E402
 
 FREQUENCY = np.logspace(1, 8, 141)
 
@@ -335,7 +340,7 @@ def full_network(values, cload):
 # solution
 
 def tian(network, branch, driver, loop):
-    """Loop gain by double injection, as in measure/loop_margin.py."""
+    """Loop gain by double injection, by the loop bench's own formula."""
     j, d, l = network.index[branch], network.index[driver], network.index[loop]
     gain = []
     for f in FREQUENCY:
@@ -343,23 +348,20 @@ def tian(network, branch, driver, loop):
         voltage = np.zeros(network.size, complex)
         voltage[j] = 1
         x = np.linalg.solve(matrix, voltage)
-        tv = -x[d] / x[l]
         current = np.zeros(network.size, complex)
         current[d] = 1
         y = np.linalg.solve(matrix, current)
-        # ngspice's branch current flows from + to - through the source, so the share
-        # that goes on into the loop side is its negative
-        ib = -y[j]
-        if abs(ib) < 1e-12:
+        if abs(y[j]) < 1e-12:
             # the nine equations' amplifier input draws no current, so only the voltage gain is left
-            gain.append(tv)
+            gain.append(-x[d] / x[l])
             continue
-        ti = (1 - ib) / ib
-        gain.append((tv * ti - 1) / (tv + ti + 2))
+        gain.append(loop_gain(x[d], x[l], y[j]))
     return np.array(gain)
 
 
 def margin(gain):
+    # the bench's interpolation, without its check of the low-frequency sign, so that a bare
+    # integrator can be judged
     magnitude = np.abs(gain)
     phase = np.unwrap(np.angle(gain))
     phase = np.degrees(phase - 2 * np.pi * np.round(phase[0] / (2 * np.pi)))

@@ -256,18 +256,19 @@ def read_raw(path):
 
 # device values at an operating point
 
+def device_parameters(model):
+    if is_mos(model):
+        return MOS_PARAMETERS
+    return ["capacitance"] if model == "cap_cmim" else ["r_ac"]
+
+
 def device_prints(leaves, draws=False, top="xldo"):
     lines = []
     for path, nets, model, _ in leaves:
         name = spice_name(path, model, top)
         if name is None:
             continue
-        if is_mos(model):
-            wanted = MOS_PARAMETERS + (MISMATCH_PARAMETERS if draws else [])
-        elif model == "cap_cmim":
-            wanted = ["capacitance"]
-        else:
-            wanted = ["r_ac"]
+        wanted = device_parameters(model) + (MISMATCH_PARAMETERS if draws and is_mos(model) else [])
         lines.append("print " + " ".join(f"@{name}[{parameter}]" for parameter in wanted))
     return "\n".join(lines)
 
@@ -287,7 +288,7 @@ class OperatingPoint:
                 self.devices[path] = {"capacitance": spice_number(parameters["c"])}
             elif name is not None:
                 entry = {}
-                for parameter in (MOS_PARAMETERS if is_mos(model) else ["capacitance"] if model == "cap_cmim" else ["r_ac"]):
+                for parameter in device_parameters(model):
                     key = f"@{name}[{parameter}]"
                     if key not in values:
                         raise ModelError(f"the deck printed no {key}")
