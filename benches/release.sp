@@ -14,8 +14,9 @@ release: the last bit of the search, preset, run and READY as the trim logic tim
 .include ../cells/ldo_latch.sp
 .include ../cells/ldo_equalise.sp
 .include ../cells/ldo_discharge.sp
-* 1 Tohm from every node: with the pass held off, the enhancer's common-gate source and the
-* equaliser's bootstrap node have no DC path, and the operating point failed without it.
+* 1 Tohm from every node: with the pass held off, the equaliser's bootstrap node has no DC path,
+* and without it gmin and source stepping failed and ngspice fell back on a transient (ss_cold,
+* VIN 1.8 V, 0.1 mA, -20 C, 2026-12-26).
 * 10 Tohm gave the same figures within 0.02 mV (ss_cold, VIN 1.8 V, 0.1 mA, -20 C).
 .option rshunt=1e12
 * trapezoidal integration takes fewer time points than gear on the control edges

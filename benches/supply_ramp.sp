@@ -13,6 +13,10 @@ supply_ramp: VIN and DVDD rise together with EN low, output off
 .include ../cells/ldo_latch.sp
 .include ../cells/ldo_equalise.sp
 .include ../cells/ldo_discharge.sp
+* 1 Tohm from every node, so nodes that float while the regulator is off still converge: without
+* it the run at tt, VIN 2.0 V and 100 pF stopped with 'timestep too small' at 0.22 us, and the
+* five other tt runs gave the same figures to the printed digits with and without it (2026-12-26)
+.option rshunt=1e12
 .param vdd=1.8 dvdd=1.2 iload=0.1m cload=1f ramp=0.5u
 .csparam tstop={ramp+2.5u}
 

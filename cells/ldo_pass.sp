@@ -36,12 +36,19 @@ xmpdd IBP IBP VIN VIN sg13_hv_pmos w=4u l=4u $ diode for the 1 uA bias sink
 xmpd vbs IBP VIN VIN sg13_hv_pmos w=4u l=4u $ 1 uA to the nmos reference
 xmnd vbs vbs VSS VSS sg13_hv_nmos w=2u l=4u $ nmos reference
 xmpg pgs IBP VIN VIN sg13_hv_pmos w=4u l=4u $ 1 uA to the common-gate bias
-xmpge vsg READY_VB pgs VIN sg13_hv_pmos w=1u l=0.45u $ off until ready
+* Start-up: while the release sink runs (cut high) the source node is held at VSS and the common
+* gate is off, so the release does not lift the source node through cs, which the 0.5 uA standing
+* current would take many microseconds to pull back. As cut falls the common gate charges cs up
+* to the working level and the linear copy passes that charge to pg 1:1; the class-B output,
+* which would pass it eight times over, waits for READY. At READY the enhancer is at its working
+* point and nothing steps.
+xmpge vsg cut pgs VIN sg13_hv_pmos w=1u l=0.45u $ off until the release sink has faded
 xmgd vsg vsg VSS VSS sg13_hv_nmos w=1u l=4u $ about 0.8 V, one vgs above the source node
-xmgo vsg READY_VB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the common gate off before ready
+xmgo vsg cut VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the common gate off while the release sink runs
 xms sp vsg srs VSS sg13_hv_nmos w=10u l=0.45u $ common gate, passes cs dvout/dt to the mirrors
 xmsb srs vbs sx VSS sg13_hv_nmos w=1u l=4u $ 0.5 uA standing current
-xmse sx READY_V VSS VSS sg13_hv_nmos w=1u l=0.45u $ off until ready
+xmse sx RUN_V VSS VSS sg13_hv_nmos w=1u l=0.45u $ off before run
+xmsc srs cut VSS VSS sg13_hv_nmos w=1u l=0.45u $ minimum size, holds the source node near VSS while cs carries the ramp's current
 xsd sp sp VIN VIN sg13_hv_pmos w=2u l=1u $ diode
 * linear copy onto pg, a small-signal path that the loop's phase margin depends on
 xsl sl sp VIN VIN sg13_hv_pmos w=2u l=1u $ 1:1 copy
@@ -52,6 +59,7 @@ xslo PG sl VSS VSS sg13_hv_nmos w=1u l=1u $ 1:1 onto pg
 xsm sn sp VIN VIN sg13_hv_pmos w=2u l=1u $ 1:1 copy
 xso sn vbs VSS VSS sg13_hv_nmos w=1.2u l=4u $ 0.6 uA offset, 1.2 times the standing current
 xsn sn sn VSS VSS sg13_hv_nmos w=1u l=1u $ diode of the output mirror
+xsnr sn READY_VB VSS VSS sg13_hv_nmos w=1u l=0.45u $ minimum size, holds the class-B output off until ready
 xsg PG sn VSS VSS sg13_hv_nmos w=8u l=1u ng=8 $ eight times the excess, pulls pg down on a dip
 * release sink: pulls pg down faster while the reference ramps, then hands over to the loop
 * Fade the sink out 3 to 5 us after run, while the reference still ramps, rather than cut it at

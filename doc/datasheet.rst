@@ -113,10 +113,10 @@ While EN is low the pass gate is held at VIN, the bias block is off, and VOUT is
      - o1 is lifted to the side that keeps the pass device off.
    * - Release
      - from 19
-     - The output is released, and the amplifier's reference input ramps from 0 V through the soft-start network (two RC sections, so that the ramp starts with zero slope). A 12 uA release sink pulls the pass gate and fades out 3 to 5 us after run.
+     - The output is released, and the amplifier's reference input ramps from 0 V through the soft-start network (two RC sections, so that the ramp starts with zero slope). A 12 uA release sink pulls the pass gate and fades out 3 to 5 us after run. While the sink runs, the slew-rate enhancer's source node is held at VSS and its common gate is off; as the sink fades, the common gate is biased, the source node settles at its working level and the enhancer's linear path onto the pass gate takes over.
    * - READY
      - from 28
-     - READY is asserted, the soft-start network is bypassed and the slew-rate enhancer is enabled. CLK may be stopped.
+     - READY is asserted, the soft-start network is bypassed and the enhancer's class-B output is enabled. The enhancer is then at its working point, so the output takes the full load step from READY on (row undershoot_after_ready, a step that starts 1 us after READY). CLK may be stopped.
 
 When EN falls the logic is reset asynchronously and the VIN-domain hold-off acts without the clock. A VIN drop with EN high also resets the sequence through bias_ok, so a new search runs once the clock returns. The enable transient in Characteristic curves shows the search, READY and the output.
 

@@ -230,6 +230,7 @@ DEVICES = [
     ("xpass.xmfp", "p", "gf", "0", "0", "0"),
     ("xpass.xms", "n", "0", "0", "srs", "0"),
     ("xpass.xmsb", "n", "srs", "0", "0", "0"),
+    ("xpass.xmsc", "n", "srs", "0", "0", "0"),
     ("xpass.xslo", "n", "pg", "0", "0", "0"),
     ("xpass.xsg", "n", "pg", "0", "0", "0"),
     ("xpass.xmh", "p", "pg", "0", "0", "0"),

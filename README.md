@@ -32,7 +32,7 @@ The core (error amplifier with its trim DAC, second stage, Ca and Cm) is drawn b
 |---|---|
 | ldo_bias | constant-gm beta multiplier with start-up and enable, three 1 uA sinks, bias_ok |
 | ldo_core | PMOS-input error amplifier with cascoded mirror, common-gate node for Ca, 6-bit steering trim DAC with half-step cell, equalising and preset switches, second stage with AC boost, Ca, Cm and the o1 capacitor |
-| ldo_pass | 2.5 mm sg13_hv PMOS pass device, feedforward sink switched off o1 during the search (its gate parked at vbs once the bias is up), Miller capacitor, slew-rate enhancer with a linear and a class-B path, release sink that fades 3 to 5 us after run, hold-off |
+| ldo_pass | 2.5 mm sg13_hv PMOS pass device, feedforward sink switched off o1 during the search (its gate parked at vbs once the bias is up), Miller capacitor, slew-rate enhancer with a linear and a class-B path (its source node held at VSS while the release sink runs, at its working point before READY, the class-B path enabled at READY), release sink that fades 3 to 5 us after run, hold-off |
 | ldo_divider | six equal rppd units, RF1 = 120 kohm and RF2 = 60 kohm, CF1 = 1 pF |
 | ldo_switch | matched input switches, two-section soft-start ramp and its bypass |
 | ldo_latch | StrongARM latch on drains A and B, with an SR output stage |
