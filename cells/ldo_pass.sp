@@ -41,14 +41,18 @@ xmpg pgs IBP VIN VIN sg13_hv_pmos w=4u l=4u $ 1 uA to the common-gate bias
 * current would take many microseconds to pull back. As cut falls the common gate charges cs up
 * to the working level and the linear copy passes that charge to pg 1:1; the class-B output,
 * which would pass it eight times over, waits for READY. At READY the enhancer is at its working
-* point and nothing steps.
-xmpge vsg cut pgs VIN sg13_hv_pmos w=1u l=0.45u $ off until the release sink has faded
+* point and nothing steps. From READY on, READY alone keeps the enhancer on, so the released state
+* does not hang on the slow cut node.
+xmpge vsg cut pgs VIN sg13_hv_pmos w=1u l=0.45u $ on once the release sink has faded
+xmpgr vsg READY_VB pgs VIN sg13_hv_pmos w=1u l=0.45u $ and on while ready, whatever cut does
 xmgd vsg vsg VSS VSS sg13_hv_nmos w=1u l=4u $ about 0.8 V, one vgs above the source node
-xmgo vsg cut VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the common gate off while the release sink runs
+xmgo vsg cut go1 VSS sg13_hv_nmos w=1u l=0.45u $ holds the common gate off while the release sink runs
+xmgr go1 READY_VB VSS VSS sg13_hv_nmos w=1u l=0.45u $ and before ready only
 xms sp vsg srs VSS sg13_hv_nmos w=10u l=0.45u $ common gate, passes cs dvout/dt to the mirrors
 xmsb srs vbs sx VSS sg13_hv_nmos w=1u l=4u $ 0.5 uA standing current
 xmse sx RUN_V VSS VSS sg13_hv_nmos w=1u l=0.45u $ off before run
-xmsc srs cut VSS VSS sg13_hv_nmos w=1u l=0.45u $ minimum size, holds the source node near VSS while cs carries the ramp's current
+xmsc srs cut sc1 VSS sg13_hv_nmos w=1u l=0.45u $ minimum size, holds the source node near VSS while cs carries the ramp's current
+xmscr sc1 READY_VB VSS VSS sg13_hv_nmos w=1u l=0.45u $ before ready only
 xsd sp sp VIN VIN sg13_hv_pmos w=2u l=1u $ diode
 * linear copy onto pg, a small-signal path that the loop's phase margin depends on
 xsl sl sp VIN VIN sg13_hv_pmos w=2u l=1u $ 1:1 copy
