@@ -481,7 +481,8 @@ def noise_budget(run, corners=()):
 # quiescent current at each corner
 
 def quiescent(run, corners):
-    """{corner: (iq_ua, run name)} from the enable runs at 0.1 mA at each corner's own supply and temperature."""
+    """{corner: (iq_ua, run name, window)} from the enable runs at 0.1 mA at each corner's own supply and
+    temperature; window is (start, end, ready) in us: the averaging window that the run's deck used and READY."""
     found = {}
     for corner in corners:
         folder = run.folder / "spec" / "enable"
@@ -494,16 +495,42 @@ def quiescent(run, corners):
         log = runs[0] / "run.log"
         if not log.is_file():
             raise DatasheetError(f"{log}: no such file")
-        printed = re.findall(r"^iq_ua = ([-+0-9.eE]+)\s*$", log.read_text(), re.MULTILINE)
+        text = log.read_text()
+        printed = re.findall(r"^iq_ua = ([-+0-9.eE]+)\s*$", text, re.MULTILINE)
         if len(printed) != 1:
             raise DatasheetError(f"{log}: prints iq_ua {len(printed)} times, not once")
-        found[corner] = (float(printed[0]), runs[0].name)
+        ready = re.findall(r"^ready_us\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+        if len(ready) != 1:
+            raise DatasheetError(f"{log}: prints ready_us {len(ready)} times, not once")
+        start, end = averaging_window(runs[0] / "run.sp")
+        ready_us = float(ready[0]) * 1e6
+        if start <= ready_us:
+            raise DatasheetError(f"{runs[0]}: the quiescent current is averaged from {start:g} us, "
+                                 f"before READY at {ready_us:.2f} us")
+        found[corner] = (float(printed[0]), runs[0].name, (start, end, ready_us))
     return found
 
 
+def averaging_window(deck):
+    """(start, end) in us of the averages that make iq_ua: the supply, logic and load currents share one window."""
+    if not deck.is_file():
+        raise DatasheetError(f"{deck}: no such file")
+    windows = set()
+    for name in ("supply_ua", "logic_ua", "load_ua"):
+        found = re.findall(rf"^meas tran {name} avg \S+ from=([0-9.]+)u to=([0-9.]+)u\s*$", deck.read_text(), re.MULTILINE)
+        if len(found) != 1:
+            raise DatasheetError(f"{deck}: averages {name} {len(found)} times in us, not once")
+        windows.add(tuple(float(value) for value in found[0]))
+    if len(windows) != 1:
+        raise DatasheetError(f"{deck}: the currents of iq_ua are averaged over different windows")
+    return windows.pop()
+
+
 def quiescent_lines(run, currents):
-    lines = [[escape(corner), f"{value:.1f} uA", f"``{name}``"] for corner, (value, name) in currents.items()]
-    return list_table(["Corner", "Quiescent current", "Run of bench enable"], lines, [20, 25, 55])
+    lines = [[escape(corner), f"{value:.1f} uA",
+              f"{start:g} to {end:g} us, {start - ready:.1f} to {end - ready:.1f} us after READY", f"``{name}``"]
+             for corner, (value, name, (start, end, ready)) in currents.items()]
+    return list_table(["Corner", "Quiescent current", "Averaged over", "Run of bench enable"], lines, [14, 18, 33, 35])
 
 
 # rst
@@ -593,8 +620,9 @@ def write_rst(path, run, results, core, core_results, budget, figures, label=Non
         text += [subtitle, "-" * len(subtitle), ""]
         text += ["VIN and DVDD current less the load at 0.1 mA, after the search with the clock stopped, at each "
                  "corner's own supply and temperature, as printed by the enable bench in the run of "
-                 f"{run.config.as_posix()} (report.json of {run.date}). The limit of 100 uA holds at typical "
-                 "only, as the row quiescent states.", ""]
+                 f"{run.config.as_posix()} (report.json of {run.date}). Each figure is the average over the window "
+                 "that its run states, which starts after READY, when the slew-rate enhancer conducts (Enable "
+                 "sequence). The limit of 100 uA holds at typical only, as the row quiescent states.", ""]
         text += quiescent_lines(run, currents)
 
     subtitle = "Noise budget"

@@ -141,10 +141,14 @@ def test_label_names_the_run_in_place_of_its_folder(datasheet, tmp_path):
 
 # quiescent current at each corner
 
-def enable_run(folder, name, iq):
+def enable_run(folder, name, iq, ready="3.150582e-05", window=("46u", "50u")):
     run = folder / "run" / "spec" / "enable" / name
     run.mkdir(parents=True)
-    (run / "run.log").write_text(f"vout_error_mv = 1.0\niq_ua = {iq}\nfinal_code = 3.2e+01\n")
+    (run / "run.log").write_text(f"ready_us            =  {ready}\nvout_error_mv = 1.0\niq_ua = {iq}\nfinal_code = 3.2e+01\n")
+    start, end = window
+    (run / "run.sp").write_text(f"meas tran supply_ua avg i(vin) from={start} to={end}\n"
+                                f"meas tran logic_ua avg i(vdvdd) from={start} to={end}\n"
+                                f"meas tran load_ua avg i(vload) from=46u to=50u\n")
 
 
 def test_quiescent_current_of_each_corner_names_its_run(datasheet, case):
@@ -156,10 +160,35 @@ def test_quiescent_current_of_each_corner_names_its_run(datasheet, case):
     enable_run(case, "ff_hot_vdd_1.8_iload_0.1m", "1.1e+02")
     run = datasheet.Run(case / "run", case / "ldo.toml")
     currents = datasheet.quiescent(run, ["tt", "ss_cold", "ff_hot"])
-    assert currents == {"tt": (93.3, "tt_iload_0.1m"), "ss_cold": (69.8, "ss_cold_cload_1f_iload_0.1m"),
-                        "ff_hot": (122.2, "ff_hot_iload_0.1m")}
+    window = (46.0, 50.0, pytest.approx(31.50582))
+    assert currents == {"tt": (93.3, "tt_iload_0.1m", window), "ss_cold": (69.8, "ss_cold_cload_1f_iload_0.1m", window),
+                        "ff_hot": (122.2, "ff_hot_iload_0.1m", window)}
     text = "\n".join(datasheet.quiescent_lines(run, currents))
-    assert "   * - ff_hot\n     - 122.2 uA\n     - ``ff_hot_iload_0.1m``" in text
+    assert ("   * - ff_hot\n     - 122.2 uA\n     - 46 to 50 us, 14.5 to 18.5 us after READY\n"
+            "     - ``ff_hot_iload_0.1m``") in text
+
+
+def test_quiescent_window_before_ready_fails(datasheet, case):
+    enable_run(case, "tt_iload_0.1m", "9.33e+01", ready="4.7e-05")
+    run = datasheet.Run(case / "run", case / "ldo.toml")
+    with pytest.raises(datasheet.DatasheetError, match="before READY"):
+        datasheet.quiescent(run, ["tt"])
+
+
+def test_quiescent_windows_that_differ_fail(datasheet, case):
+    enable_run(case, "tt_iload_0.1m", "9.33e+01", window=("45u", "50u"))
+    run = datasheet.Run(case / "run", case / "ldo.toml")
+    with pytest.raises(datasheet.DatasheetError, match="different windows"):
+        datasheet.quiescent(run, ["tt"])
+
+
+def test_quiescent_run_without_ready_fails(datasheet, case):
+    enable_run(case, "tt_iload_0.1m", "9.33e+01")
+    log = case / "run" / "spec" / "enable" / "tt_iload_0.1m" / "run.log"
+    log.write_text(log.read_text().replace("ready_us", "ready"))
+    run = datasheet.Run(case / "run", case / "ldo.toml")
+    with pytest.raises(datasheet.DatasheetError, match="prints ready_us 0 times"):
+        datasheet.quiescent(run, ["tt"])
 
 
 def test_corner_without_a_light_enable_run_fails(datasheet, case):
