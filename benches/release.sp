@@ -19,10 +19,11 @@ release: the last bit of the search, preset, run and READY as the trim logic tim
 * VIN 1.8 V, 0.1 mA, -20 C, 2026-12-26).
 * 10 Tohm gave the same figures within 0.02 mV (ss_cold, VIN 1.8 V, 0.1 mA, -20 C).
 .option rshunt=1e12
-* gear integration, as in the sign-off options: with trapezoidal integration the nodes that the
-* enhancer's start-up switches hold at VSS rang from step to step, and 2 of the 24 runs at tt
-* stopped with 'timestep too small' just after the strobe, and 1 of 24 at 7.5 us with xmu=0.45;
-* gear ran all 24 in 207 s, against 167 s with xmu=0.45 (-j 4, 2026-12-26)
+* trapezoidal integration takes fewer time points than gear on the control edges. With ngspice's
+* default charge and current tolerances runs stopped with 'timestep too small' (2 of the 24 at tt,
+* 1 of those 24 with xmu=0.45, 1 of the 72 with gear); with these all 72 ran, in 3,674
+* core-seconds at -j 8 (2026-12-26)
+.option method=trap chgtol=1e-16 abstol=1e-13
 .param vdd=1.8 dvdd=1.2 iload=0.1m cload=1f code=32 decision=1
 
 * The run starts near the end of the last equalise pulse of the search (cycle 15 of the logic,

@@ -52,7 +52,7 @@ One seed for a whole load sweep (not kept)
    dc, loop and psrr solve several loads or codes, each after a reload, a seed and a second reload, and each seed starts from the nodesets of the one before. Seeding once and stepping the load source with alter took a dc run from about 25 s to 11 s with the same figures at tt and ss_cold. In the clean-clone run of commit 301049b the single seed, at 1 mA, found no operating point for mismatch sample 3 at ss_cold, so untrimmed_error had no value, where the old sweep's first seed, at 0.1 mA, had converged on every sample. The decks seed at every point again. A code sweep cannot share a seed either, because a code change flips level shifters that the seed's nodesets hold, and trim_dac's operating point then fell back to a transient one.
 
 Enhancer's start-up gated by cut alone
-   The first repair of the load step after READY gated the common gate, its bias and the source-node clamp by cut alone. In its clean-clone run one dc sample (tt, sample 6) found no released operating point: the seed's gmin and source stepping failed, and ngspice's transient fallback left VOUT 260 mV off, while the same deck on the circuit before the repair converged. cut comes from a weak inverter behind 500 kohm, and in the stepping it turned the enhancer on late. Fix: READY_VB joins each of those gates, so that from READY on READY alone keeps the enhancer on, as before the repair; the dc bench at tt then found the released state in all 14 runs without a fallback. In the same clean-clone run 2 of the 72 release runs (tt, -20 C) stopped with 'timestep too small' just after the strobe, where the nodes that the start-up switches hold at VSS rang by about 0.1 uV from step to step under trapezoidal integration. With READY joined, 2 other runs of the 24 at tt stopped the same way, and xmu=0.45 left 1 of 24 (at 7.5 us). Fix: the release deck integrates with gear, which ran all 24 runs at tt in 207 s against 167 s with xmu=0.45 (signoff sim, 2026-12-26).
+   The first repair of the load step after READY gated the common gate, its bias and the source-node clamp by cut alone. In its clean-clone run one dc sample (tt, sample 6) found no released operating point: the seed's gmin and source stepping failed, and ngspice's transient fallback left VOUT 260 mV off, while the same deck on the circuit before the repair converged. cut comes from a weak inverter behind 500 kohm, and in the stepping it turned the enhancer on late. Fix: READY_VB joins each of those gates, so that from READY on READY alone keeps the enhancer on, as before the repair; the dc bench at tt then found the released state in all 14 runs without a fallback. In the same clean-clone run 2 of the 72 release runs (tt, -20 C) stopped with 'timestep too small' just after the strobe, where the nodes that the start-up switches hold at VSS rang by about 0.1 uV from step to step under trapezoidal integration. With READY joined, 2 other runs of the 24 at tt stopped the same way, xmu=0.45 left 1 of 24 (at 7.5 us), and gear left 1 of the 72 in the next clean-clone run (ff_hot, -20 C, VIN 1.5 V, at 7.2 us, as cut falls). Fix: the release deck tightens chgtol (1e-16) and abstol (1e-13), as the latch bench does, and keeps trapezoidal integration; all 72 runs then ran, in 3,674 core-seconds at -j 8 against 2,276 and 2,455 for the runs with the default tolerances in the two clean-clone runs (signoff sim, 2026-12-26).
 
 Supply-ramp run stopped with timestep too small
    Once the enhancer's source node was held at VSS while the release sink runs, the supply_ramp run at tt, VIN 2.0 V and 100 pF stopped at 0.22 us with 'timestep too small' in the bias_ok shifter, while VIN passed 0.9 V; the other five tt runs gave the figures of the earlier circuit within 3 uV. It was the one deck of the off states without the node shunt. Fix: 1 Tohm from every node, as in the other decks. The six tt runs then ran through, the five that had run before with the same figures to the printed digits, and the runs at ss_cold and ff_hot gave the figures of the earlier circuit within 6 uV (signoff sim, 2026-12-26).
