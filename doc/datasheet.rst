@@ -134,6 +134,7 @@ These figures come from records that take too long for the sign-off run; each is
 Known limitations
 -----------------
 
+- At -20 C the release is not monotonic at tt and ss_cold: VOUT first passes 1.0 V about 2 us after run and then falls back by up to 307 mV (to 0.770 V at ss_cold, 0.1 mA, 100 pF, VIN 1.5 V) and rings before it settles, before READY. At ff_hot and at 85 C the fall is at most 71 mV. Read from the release bench's waveforms in the clean-clone run of commit e325c64 (2026-12-26); signoff/pending lists it as a find that no row judges.
 - With EN low, a supply ramp of VIN and DVDD in 0.5 us draws up to 2.5 mA from VIN for about 0.2 us, which the pass device conducts into the output clamp until the hold-off has lifted its gate (probe of the supply_ramp bench at ss_cold and ff_hot, VIN 2.0 V, 2026-12-25). VOUT stays within 54.9 mV (ff_hot, VIN 2.0 V, 0.1 mA, no load capacitance) (row off_during_supply_ramp).
 - Supply rejection falls with the loop gain above a few kHz. Above about 1 MHz no output capacitor holds VOUT, so VIN ripple reaches the output almost whole, with up to 1.9 dB of gain near 1.26 MHz at 10 mA (the supply-rejection plot, 10 Hz to 10 MHz at 0.1 and 10 mA). At trim codes 0 and 63 the low-frequency rejection levels off well below that of mid-scale.
 - The search latch's input-referred offset is 1.2 to 1.9 mV sigma over the corners, over the 0.8 mV that its row asks for. Referred to the amplifier input through the search gain of 17 to 21 at tt, it is 0.06 to 0.07 mV sigma there against an LSB of 0.6 mV, and every search of the null-code sweep ended within one code of its null.

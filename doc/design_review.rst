@@ -96,7 +96,7 @@ The plan was reviewed before design work by working concrete cases through it. A
      - After READY, with the clock stopped, a VIN collapse either leaves run high or leaves the output off with no clock to restart it.
      - serious
      - bias_ok low resets the sequencer and READY asynchronously, so run drops and the pass gate returns to VIN without the clock. The clock is required while EN is high and READY low.
-     - rows off_after_vin_drop, ready_low_after_vin_drop and restart_after_vin_drop (vin_drop). READY and run drop and the output restarts with the clock. VOUT reached 382 mV at ss_cold while VIN returned in the first cut; with the DVDD-driven pull-down of R3 it stays under 36.2 mV (off_after_vin_drop, clean-clone run of 2026-12-25).
+     - rows off_after_vin_drop, ready_low_after_vin_drop and restart_after_vin_drop (vin_drop). READY and run drop and the output restarts with the clock. VOUT reached 382 mV at ss_cold while VIN returned in the first cut; with the DVDD-driven pull-down of R3 it stays under 49.3 mV (off_after_vin_drop, clean-clone run of 2026-12-26).
 
 Review of the first landing
 ---------------------------
@@ -212,12 +212,12 @@ The third landing was reviewed from the run folders of a clean-clone run of the 
      - The release overshot at high VIN at the slow, cold corner: 118.5 mV at ss_cold, 0.1 mA, VIN 1.8 V, and 153 to 211 mV over the eight mismatch samples at 1 mA. release_overshoot ran at each corner's own supply only.
      - serious
      - At run the feedforward sink's gate, parked at VIN, shared its charge with o1 and set it at 0.91 V (VIN 1.8 V) and 1.04 V (2.0 V) against 0.72 V in regulation. The second stage then held pg near VIN while the reference ramp was at its steepest, and the amplifier wound up. The gate is now parked at vbs once EN and bias_ok are high, and the ramp has two sections, so it starts with zero slope (Design failures, Release overshoot at VIN 1.8 and 2.0 V).
-     - row release_overshoot on the new release bench at VIN 1.5, 1.8 and 2.0 V, 0.1 and 1 mA, 0 and 100 pF, -20 and 85 C, every corner: worst 19.29 mV (ff_hot, 1 mA, 100 pF, -20 C, VIN 2.0 V) over 72 runs; row release_overshoot_samples on the eight samples of output_error at each corner: 1.31 to 12.67 mV over the 24 runs at VIN 1.8 V and 1 mA.
+     - row release_overshoot on the new release bench at VIN 1.5, 1.8 and 2.0 V, 0.1 and 1 mA, 0 and 100 pF, -20 and 85 C, every corner: worst 20.18 mV (ss_cold, 0.1 mA, 100 pF, -20 C, VIN 1.5 V) over 72 runs; row release_overshoot_samples on the eight samples of output_error at each corner: 0 to 1.15 mV over the 24 runs at VIN 1.8 V and 1 mA.
    * - N2
      - About 0.3 us after READY, VOUT dipped to 1.038 to 1.118 V in every enable run and recovered in about 2 us, while READY tells the chip that the output is in regulation.
      - serious
      - The 12 uA release sink was cut at READY while the loop held o1 0.17 V high to balance it. The ramp bypass and the enhancer's enable made no visible step. The sink now fades out 3 to 5 us after run through an rppd and MIM delay, and READY rises at cycle 28 of the logic, 9 us after run (Design failures, VOUT dipped after READY).
-     - new row ready_error (largest abs(VOUT - final) from READY to the end of the run, at most 8 mV) at the conditions of N1: worst 3.74 mV (ss_cold, 1 mA, no load capacitor, 85 C, VIN 2.0 V) over 72 runs; row ready_error_samples on the samples: 2.16 to 5.34 mV over the 24 runs.
+     - new row ready_error (largest abs(VOUT - final) from READY to the end of the run, at most 8 mV) at the conditions of N1: worst 2.96 mV (ss_cold, 0.1 mA, no load capacitor, -20 C, VIN 1.5 V) over 72 runs; row ready_error_samples on the samples: 0.41 to 1.87 mV over the 24 runs.
    * - N3
      - During a 0.5 us supply ramp with EN low VOUT rose to 594 mV at ss_cold and VIN 1.8 V and 724 mV at 2.0 V, and the recorded cause (drain junction, no gate below 0.8 V) was wrong.
      - serious
@@ -227,7 +227,7 @@ The third landing was reviewed from the run folders of a clean-clone run of the 
      - off_without_dvdd was judged at 1 mA with 100 pF. At 0.1 mA without a capacitor the 10 us ramp lifted VOUT to 135.8 mV at ff_hot.
      - serious
      - The power_up bench takes the load current and capacitance as parameters, and the clamp of N3 holds VOUT, since run_v is low without DVDD.
-     - rows off_without_dvdd and hold_off_without_dvdd at 0.1 mA, 0 and 100 pF: off_without_dvdd 18.8 to 44.8 mV (worst at ff_hot, no load capacitor), hold_off_without_dvdd 1.78 to 2.38 mV.
+     - rows off_without_dvdd and hold_off_without_dvdd at 0.1 mA, 0 and 100 pF: off_without_dvdd 18.8 to 44.8 mV (worst at ff_hot, no load capacitor), hold_off_without_dvdd 1.77 to 2.37 mV.
    * - N5
      - CF1 gave lag: the divider's pole lay below its zero (divider_phase_deg -5.3 to -7.4 degrees).
      - moderate
@@ -237,7 +237,7 @@ The third landing was reviewed from the run folders of a clean-clone run of the 
      - The quiescent current was given at typical only, and moves by tens of percent over the corners.
      - minor
      - A stretch row prints it at ss_cold and ff_hot at 0.1 mA, and the datasheet tables all three corners. The figures of the review (93.3, 69.8 and 122.2 uA) carried the node shunt's current (N8).
-     - rows quiescent and quiescent_corners: 80.9 uA at tt (limit 100 uA), 55.4 uA at ss_cold and 107.0 uA at ff_hot.
+     - rows quiescent and quiescent_corners: 81.0 uA at tt (limit 100 uA), 61.9 uA at ss_cold and 107.0 uA at ff_hot, averaged 14.5 to 19.5 us after READY.
    * - N7
      - The documents claimed that the DAC units and the tail form one matched array, while the tail halves (l = 4 um) frame the DAC (l = 18 um), and bit 1 and the half-step slot break the DAC's point symmetry.
      - minor
@@ -252,4 +252,9 @@ The third landing was reviewed from the run folders of a clean-clone run of the 
      - The whole run took 1518 s, the enable bench about 6,500 of its 10,600 core-seconds, and the conditions of N1 to N4 did not fit as more enable runs.
      - moderate
      - The release bench starts from the held-off state after the search (code and last decision through the real shifters) and runs 16.6 us, and the supply_ramp bench 3 us. The enable bench lost its runs at 100 pF. vin_drop was not shortened, since each cut changed what its rows judge (Design failures, vin_drop made shorter). The decks with the co-simulated logic use the KLU solver. Each run prints its start, and `make run-time` tables each bench's share.
-     - the README's run-time table: 1296 s and 9,065 core-seconds in the clean-clone run of commit 6f43b32 (enable 3,685 for 30 runs, release 1,117 for 72, vin_drop 842 for 3, supply_ramp 121 for 18), within the 30 minutes and the 12,000 core-seconds. The run of a2707fe on the same benches took 2937 s and 21,291 core-seconds, and its unchanged benches ran 2.0 to 2.7 times slower than in this one.
+     - the run-time table of the clean-clone run of commit 6f43b32: 1296 s and 9,065 core-seconds (enable 3,685 for 30 runs, release 1,117 for 72, vin_drop 842 for 3, supply_ramp 121 for 18), within the 30 minutes and the 12,000 core-seconds. The run of a2707fe on the same benches took 2937 s and 21,291 core-seconds, and its unchanged benches ran 2.0 to 2.7 times slower than in this one.
+   * - N10
+     - A 10 mA step 1 us after READY dipped VOUT 328.5 mV: the enhancer's source node floated during release.
+     - serious
+     - Source node held at VSS until the release sink fades; class-B waits for READY.
+     - undershoot_after_ready: worst 90.0 mV.

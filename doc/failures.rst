@@ -85,7 +85,7 @@ VOUT dipped after READY
    About 0.3 us after READY VOUT fell to between 1.038 and 1.118 V in every enable run and recovered in about 2 us. Probes of copies of the release bench at ss_cold and VIN 1.8 V showed that the release sink's cut at READY made it. The loop had been balancing the sink's 12 uA with o1 0.17 V above its level in regulation, and the 12 uA step on pg dipped VOUT by 110 mV. With the sink kept on after READY the dip was gone, and with the ramp bypass left open it stayed. Five hand-overs failed. A fade of the sink over 2 and 4 us after READY left 61.2 and 25.6 mV. A cut when VOUT crossed about 0.9 V tripped at half of VIN, early at VIN 1.5 V, where xm14 alone then slewed VOUT behind the ramp (122 to 125 mV overshoot at -20 C), and a stronger pull-up in its inverter chattered (19.4 mV). An rhigh delay of about 5 us with a hard cut left 7.4 mV of error at READY with READY at cycle 26, and at cycle 27 it cut 1.9 us after run at ff_hot, where VOUT caught up behind xm14 and overshot 102.0 mV (1 mA, 100 pF, 85 C). An rppd and MIM delay with a hard cut still dipped VOUT by 120 mV. Fix: the sink fades out 3 to 5 us after run through a delay of rppd and MIM, which track the ramp's own resistor and capacitor, and READY rises at cycle 28, 9 us after run, when the ramp is within 1 mV of its end and the loop has taken over. With READY at cycle 27 the enable bench still gave 9.1 to 9.6 mV at ss_cold and VIN 1.8 V.
 
 Load step soon after READY
-   The datasheet lets the user load the output at READY, but a 0.1 to 10 mA step with 1 us edges and 100 pF that starts 1 us after READY dipped VOUT by 228.4 to 328.5 mV (ready_step bench, the whole enable run with the step timed from READY, at tt, ss_cold and ff_hot and -20 and 85 C; worst at ss_cold and 85 C), while the released state gave at most 89.8 mV (row undershoot). Before READY the enhancer's source node srs had no DC path (xmse off, the common gate held at VSS by xmgo), so the release lifted it through Cs to about 1.19 V. After READY the 0.5 uA standing current pulled it down at well under 0.1 V/us, and the common gate stayed off for 7 to 18 us: a step in that window met the second stage alone. Holding srs at VSS up to READY, a trial reported with the fault and not run again here, removed the dip, but the common gate then turned on hard from a grounded source and lifted VOUT at READY. Holding srs at VSS while the release sink runs and shorting the mirror diode to VIN until READY gave 74.2 to 77.8 mV at the three corners, but lifted VOUT by 6.4 mV at READY (tt), when the linear copy's 0.5 uA reached pg at once. Fix: srs is held at VSS and the common gate off while the release sink runs (cut high) and READY is low; as the sink fades the common gate charges Cs to the working level and the linear copy runs, and only the class-B output, which carries nothing at rest, waits for READY. `signoff sim signoff/ldo.toml ready_step` then gave 60.8 to 90.1 mV over the same six cases (worst at ss_cold and 85 C), against 90.0 mV for the released state at the same corner (load_step), on 2026-12-26. A copy of vin_drop with the drop 2.5 us after READY, which had lifted VOUT to 262.1 mV at ss_cold as VIN returned, gave 45.1 mV at ss_cold and 33.7 mV at tt.
+   The datasheet lets the user load the output at READY, but a 0.1 to 10 mA step with 1 us edges and 100 pF that starts 1 us after READY dipped VOUT by 228.4 to 328.5 mV (ready_step bench, the whole enable run with the step timed from READY, at tt, ss_cold and ff_hot and -20 and 85 C; worst at ss_cold and 85 C), while the released state gave at most 89.8 mV (row undershoot). Before READY the enhancer's source node srs had no DC path (xmse off, the common gate held at VSS by xmgo), so the release lifted it through Cs to about 1.19 V. After READY the 0.5 uA standing current pulled it down at well under 0.1 V/us, and the common gate stayed off for 7 to 18 us: a step in that window met the second stage alone. Holding srs at VSS up to READY, a trial reported with the fault and not run again here, removed the dip, but the common gate then turned on hard from a grounded source and lifted VOUT at READY. Holding srs at VSS while the release sink runs and shorting the mirror diode to VIN until READY gave 74.2 to 77.8 mV at the three corners, but lifted VOUT by 6.4 mV at READY (tt), when the linear copy's 0.5 uA reached pg at once. Fix: srs is held at VSS and the common gate off while the release sink runs (cut high) and READY is low; as the sink fades the common gate charges Cs to the working level and the linear copy runs, and only the class-B output, which carries nothing at rest, waits for READY. The row undershoot_after_ready then gave 60.8 to 90.0 mV over the same six cases (worst at ss_cold and 85 C), against 90.0 mV for the released state at the same corner (row undershoot), in the clean-clone run of e325c64 (2026-12-26). A copy of vin_drop with the drop 2.5 us after READY, which had lifted VOUT to 262.1 mV at ss_cold as VIN returned, gave 50.6 mV at ss_cold and 33.2 mV at tt on the circuit of e325c64 (2026-12-26).
 
 Output rises while EN is low during a fast supply ramp
    In a 0.5 us ramp of VIN and DVDD with EN low, Cm2 ties pg to VOUT and the 0.1 mA load alone holds the pair. The earlier entry blamed about 1 pF of drain junction and the lack of a VIN-domain gate below 0.8 V of VIN. Probes of the supply_ramp bench (0 V sources in series with the pass drain, both Cm2 halves and xmf1, VIN 2.0 V, 0.1 mA, no load capacitor) showed otherwise. Below about 0.5 V of VIN no device conducts, and the pass device's gate-to-well capacitance through pg and Cm2 (5.7 uA) and its drain junction (1.9 uA) lift VOUT to 84 to 94 mV. At ff_hot the pass channel then conducts from about 0.4 V of VIN, because pg sits at VOUT (29.4 uA at the 344 mV peak). Once the hold-off's go falls (0.6 V of VIN at ff_hot, about 1.0 V at ss_cold), xmh lifts pg and Cm2 carries its displacement current into VOUT, 71.7 uA at the ss_cold peak of 722.6 mV (pass channel 3.7 uA) and up to 114 uA at ff_hot. A larger hold-off device and 3 to 8 pF from VIN to pg only lifted pg faster, so Cm2 injected more, and the DVDD-driven pull-down (100 um) is too small for these currents. A first clamp on VOUT (1000 um sg13_hv NMOS, gate at VIN through 9 pF) left 99.2 and 96.3 mV at ss_cold and ff_hot, because the passive rise comes before the clamp's threshold. Fix: in ldo_discharge a 2 mm clamp from VOUT to VSS whose gate is held at VIN while run is low and carried up by 20 pF from VIN, and 15 pF from VOUT to VSS that slows the passive rise. The supply_ramp bench then gave 20.6 to 55.4 mV over VIN 1.5, 1.8 and 2.0 V, 0 and 100 pF and the three corners. During the ramp the pass device conducts up to 2.5 mA into the clamp for about 0.2 us until xmh has lifted pg.

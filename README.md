@@ -57,20 +57,23 @@ The core (error amplifier with its trim DAC, second stage, Ca and Cm) is drawn b
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 6f43b32 with an empty HOME on 2026-12-25 (1296 s on 8 cores): the whole `signoff run signoff/ldo.toml`, with the core simulated from its extraction and every other block from its schematic (the tool's table says 'on the schematic' for that mix). The limits are the specification's; the project's own rows come from its design reviews. Rows not met are listed in signoff/pending. The drawn core's own configuration, `signoff run signoff/ldo_core.toml`, ended SIGNOFF PASS in the same run (zero DRC errors, LVS matched, core_trim range 16.44 mV least at ss_cold -20 C, planted layout fault caught). The three planted faults of signoff/ldo.toml were caught: the circuit fault on the noise row (89.95 uVrms at ss_cold and 85 C), the circuit fault on the model's noise row (the model 96.48 to 98.4 % off .noise at the three corners) and the logic fault on the logic bench. The same figures, with the noise budget and the main curves, are in the datasheet (doc/).
+Every figure below is from `.ci/run` on a clean clone of commit e325c64 with an empty HOME on 2026-12-26 (2061 s on 8 cores): the whole `signoff run signoff/ldo.toml`, with the core simulated from its extraction and every other block from its schematic (the tool's table says 'on the schematic' for that mix). The limits are the specification's; the project's own rows come from its design reviews. Rows not met are listed in signoff/pending. The drawn core's own configuration, `signoff run signoff/ldo_core.toml`, ended SIGNOFF PASS in the same run (zero DRC errors, LVS matched, core_trim range 16.44 mV least at ss_cold -20 C, planted layout fault caught). The three planted faults of signoff/ldo.toml were caught: the circuit fault on the noise row (89.95 uVrms at ss_cold and 85 C), the circuit fault on the model's noise row (the model 96.48 to 98.4 % off .noise at the three corners) and the logic fault on the logic bench. The same figures, with the noise budget and the main curves, are in the datasheet (doc/).
 
 | row | limit | figure | where |
 |---|---|---|---|
-| quiescent | at most 100 uA | 80.93 uA | tt iload=0.1m |
-| phase_margin | at least 45 deg | 57.06 deg (57.05 to 64.71, 9 runs) | ff_hot temp=-20 |
+| quiescent | at most 100 uA | 81.03 uA | tt iload=0.1m |
+| phase_margin | at least 45 deg | 57.06 deg (57.06 to 64.71, 9 runs) | ff_hot temp=-20 |
 | dropout | at most 12 mV | 1.101 mV (0.806 to 1.101, 9 runs) | ff_hot temp=85 vdd=1.5 |
-| output_error | at most 8 mV | 4.62 mV (0.034 to 4.62, 24 runs) | ff_hot vdd=1.8 sample 2 |
+| output_error | at most 8 mV | 3.181 mV (0.028 to 3.181, 24 runs) | ff_hot vdd=1.8 sample 2 |
+| untrimmed_error (stretch, printed), code 32 | at most 8 mV | 5.063 mV (0.1284 to 5.063, 24 runs) | ff_hot vdd=1.8 sample 3 |
 | noise | at most 80 uVrms | 63.23 uVrms (44.99 to 63.23, 9 runs) | ss_cold temp=85 |
+| noise_stretch (stretch) | at most 50 uVrms | 63.23 uVrms (44.99 to 63.23, 9 runs), missed at 7 of 9 | ss_cold temp=85 |
 | psrr | at least 40 dB | 50.9 dB (50.9 to 52.37, 9 runs) | ss_cold temp=-20 vdd=1.8 |
-| undershoot | at most 150 mV | 89.82 mV (60.66 to 89.82, 9 runs) | ss_cold temp=85 |
+| undershoot | at most 150 mV | 90.01 mV (60.92 to 90.01, 9 runs) | ss_cold temp=85 |
+| enable_time (stretch) | at most 30 us | 29.84 us (25.47 to 29.84, 3 runs) | ss_cold |
 | trim_range | at least 15 mV | 16.46 mV (16.46 to 22.43, 9 runs) | ss_cold temp=-20 |
 | divider_current | at least 4 uA | 6.142 uA (6.142 to 7.368, 3 runs) | ss_cold |
-| function_typical | at most 8 mV | 0.714 mV | tt |
+| function_typical | at most 8 mV | 1.836 mV | tt |
 | regulation | at most 12 mV | 1.103 mV (0.806 to 1.103, 6 runs) | ff_hot vdd=2.0 |
 | bias_startup | at least 0.5 uA | 0.7581 uA (0.7581 to 1.328, 5 runs) | ss_cold |
 | bias_start_time | at most 10 us | 0.7266 us (0.2424 to 0.7266, 3 runs) | ss_cold |
@@ -82,64 +85,63 @@ Every figure below is from `.ci/run` on a clean clone of commit 6f43b32 with an 
 | flow_violations | at most 0 | 0 | tt |
 | flow_derate | at least 5 % | 5 % | tt |
 | off_without_dvdd | at most 100 mV | 44.8 mV (18.82 to 44.8, 6 runs) | ff_hot cload=1f iload=0.1m |
-| hold_off_without_dvdd | at most 100 mV | 2.375 mV (1.781 to 2.375, 6 runs) | ss_cold cload=1f iload=0.1m |
-| off_after_vin_drop | at most 100 mV | 38.33 mV (27.41 to 38.33, 3 runs) | ss_cold |
-| ready_low_after_vin_drop | at most 0.1 V | 4.1e-05 V (2.1e-05 to 4.1e-05, 3 runs) | ff_hot |
-| restart_after_vin_drop | at most 8 mV | 1.706 mV (0.917 to 1.706, 3 runs) | ss_cold |
-| off_time | at most 1 us | 0.2228 us (0.096 to 0.2228, 3 runs) | ss_cold |
-| release_overshoot | at most 60 mV | 19.29 mV (0.005 to 19.29, 72 runs) | ff_hot cload=100p iload=1m temp=-20 vdd=2.0 |
-| release_overshoot_samples | at most 60 mV | 12.66 mV (1.311 to 12.66, 24 runs) | ff_hot vdd=1.8 sample 4 |
-| ready_error | at most 8 mV | 3.739 mV (0.256 to 3.739, 72 runs) | ss_cold cload=1f iload=1m temp=85 vdd=2.0 |
-| ready_error_samples | at most 8 mV | 5.344 mV (2.161 to 5.344, 24 runs) | ff_hot vdd=1.8 sample 5 |
-| off_during_supply_ramp | at most 100 mV | 54.87 mV (20.03 to 54.87, 18 runs) | ff_hot cload=1f iload=0.1m vdd=2.0 |
+| hold_off_without_dvdd | at most 100 mV | 2.372 mV (1.766 to 2.372, 6 runs) | ss_cold cload=1f iload=0.1m |
+| off_after_vin_drop | at most 100 mV | 49.3 mV (28.69 to 49.3, 3 runs) | ss_cold |
+| ready_low_after_vin_drop | at most 0.1 V | 4e-05 V (2.1e-05 to 4e-05, 3 runs) | ff_hot |
+| restart_after_vin_drop | at most 8 mV | 1.657 mV (0.037 to 1.657, 3 runs) | ss_cold |
+| off_time | at most 1 us | 0.1622 us (0.0619 to 0.1622, 3 runs) | ss_cold |
+| release_overshoot | at most 60 mV | 20.18 mV (0.004 to 20.18, 72 runs) | ss_cold cload=100p iload=0.1m temp=-20 vdd=1.5 |
+| release_overshoot_samples | at most 60 mV | 1.147 mV (0 to 1.147, 24 runs) | ff_hot vdd=1.8 sample 7 |
+| ready_error | at most 8 mV | 2.955 mV (0.25 to 2.955, 72 runs) | ss_cold cload=1f iload=0.1m temp=-20 vdd=1.5 |
+| ready_error_samples | at most 8 mV | 1.873 mV (0.408 to 1.873, 24 runs) | ss_cold vdd=1.8 sample 4 |
+| undershoot_after_ready | at most 150 mV | 90.03 mV (60.79 to 90.03, 6 runs) | ss_cold temp=85 |
+| off_during_supply_ramp | at most 100 mV | 54.87 mV (20.04 to 54.87, 18 runs) | ff_hot cload=1f iload=0.1m vdd=2.0 |
 | divider_ratio | at least 3 | 2.271 (2.271 to 2.392, 9 runs), missed | ff_hot temp=85 |
+| quiescent_corners (stretch, printed) | at most 100 uA | 107.0 uA (61.93 to 107.0, 2 runs), over at ff_hot | ff_hot cload=1f iload=0.1m |
 | trim_lsb | at most 0.8 mV | 0.7119 mV (0.6879 to 0.7119, 3 runs) | ff_hot temp=85 |
 | small_step_settles | at most 1 mV | 0.016 mV (0.005 to 0.016, 3 runs) | ss_cold |
-| untrimmed_error (stretch, printed), code 32 | at most 8 mV | 4.245 mV (0.221 to 4.245, 24 runs) | ff_hot vdd=1.8 sample 3 |
-| noise_stretch (stretch) | at most 50 uVrms | 63.23 uVrms (44.99 to 63.23, 9 runs), missed at 7 of 9 | ss_cold temp=85 |
-| enable_time (stretch) | at most 30 us | 29.26 us (25.61 to 29.26, 3 runs) | ss_cold |
-| quiescent_corners (stretch, printed) | at most 100 uA | 107.0 uA (55.37 to 107.0, 2 runs), over at ff_hot | ff_hot cload=1f iload=0.1m |
 
-The stretch row quiescent_corners prints the quiescent current outside typical for the datasheet: 55.4 uA at ss_cold and 107.0 uA at ff_hot (0.1 mA), where the specification sets no limit. The node shunt of the earlier decks (1 Gohm on every node) had added about 12.3 uA to every quiescent figure, so the 93.3 uA of earlier runs reads 80.9 uA now.
+The stretch row quiescent_corners prints the quiescent current outside typical for the datasheet: 61.9 uA at ss_cold and 107.0 uA at ff_hot (0.1 mA), where the specification sets no limit. Like the row quiescent, each is the average from 46 to 50 us of the enable run, 14.5 to 19.5 us after READY; the slew-rate enhancer conducts from the fade of the release sink, before READY (datasheet, Enable sequence). The node shunt of the earlier decks (1 Gohm on every node) had added about 12.3 uA to every quiescent figure, so the 93.3 uA of earlier runs reads 80.9 uA now.
 
 Records outside the sign-off run, 2026-12-25 (Offset trim), were made before the review of the third landing, with the 1 Gohm node shunt, the earlier release and READY at cycle 24, and were not run again: the trim search against the DC null code ended within one code of the null in 24 of 24 searches, with output error after trim -2.05 to 2.90 mV; the search latch's offset is over its row (1.23 to 1.90 mV sigma against 0.8, listed).
 
-Release: `signoff run signoff/ldo.toml --release` on the same clean clone of commit 6f43b32 (2026-12-25) ended SIGNOFF FAIL, exit 1. Its spec check met 33 of 34 rows with the figures above, and all three planted faults were caught. The one row it failed is divider_ratio (2.27 at ff_hot and 85 C against at least 3), which signoff/pending lists as out of reach by analysis, and the release bar admits no open item. runnel-quiet is therefore not released.
+Release: `signoff run signoff/ldo.toml --release` on a clean clone of commit 6f43b32 (2026-12-25) ended SIGNOFF FAIL, exit 1. Its spec check met 33 of its 34 rows, and all three planted faults were caught. The one row it failed is divider_ratio (2.27 at ff_hot and 85 C against at least 3), which signoff/pending lists as out of reach by analysis, and the release bar admits no open item. It was not run again on commit e325c64, whose run above still has divider_ratio open, so runnel-quiet is not released.
 
 ### Run time
 
-Each ngspice run and command bench prints its start, and `make run-time` (doc/run_time.py) tables the runs of the last whole run by bench. The table below is from the clean-clone run above. Each run takes one core, so a bench's core-seconds are the sum of its runs' spans. DRC, LVS and extraction of the drawn core are not in the table (DRC 7 s, LVS 3 s, extraction 3 s and the layout fault 4 s of wall time, one core each).
+Each ngspice run and command bench prints its start, and `make run-time` (doc/run_time.py) tables the runs of the last whole run by bench. The table below is from the clean-clone run above. Each run takes one core, so a bench's core-seconds are the sum of its runs' spans. DRC, LVS and extraction of the drawn core are not in the table (DRC 11 s, LVS 3 s, extraction 3 s and the layout fault 5 s of wall time, one core each).
 
-<!-- written by doc/run_time.py from the clean-clone .ci/run of commit 6f43b32, 2026-12-25; edit the generator, not this table -->
+<!-- written by doc/run_time.py from the clean-clone .ci/run of commit e325c64, 2026-12-26; edit the generator, not this table -->
 
 | configuration | stage | bench | runs | core-seconds | share | longest run |
 |---|---|---|---|---|---|---|
-| ldo | sign-off | enable | 30 | 3685 | 40.7 % | 140 s (ff_hot) |
-| ldo | sign-off | release | 72 | 1117 | 12.3 % | 20 s (tt_cload_100p_iload_0.1m_temp_-20_vdd_1.8) |
-| ldo | sign-off | dc | 42 | 928 | 10.2 % | 29 s (ff_hot_vdd_1.8_sample_2) |
-| ldo | sign-off | vin_drop | 3 | 842 | 9.3 % | 286 s (tt) |
-| ldo | sign-off | power_up | 6 | 550 | 6.1 % | 96 s (tt_cload_100p_iload_0.1m) |
-| ldo | sign-off | trim_dac | 9 | 443 | 4.9 % | 55 s (ff_hot_temp_27) |
-| ldo | sign-off | psrr | 9 | 309 | 3.4 % | 39 s (ss_cold_temp_-20_vdd_1.8) |
-| ldo | sign-off | loop | 9 | 284 | 3.1 % | 33 s (tt_temp_85) |
-| ldo | sign-off | load_step | 9 | 230 | 2.5 % | 27 s (ss_cold_temp_27) |
-| ldo | sign-off | supply_ramp | 18 | 121 | 1.3 % | 8 s (tt_cload_100p_iload_0.1m_vdd_1.5) |
-| ldo | sign-off | model | 3 | 95 | 1.0 % | 37 s (ss_cold) |
-| ldo_core | sign-off | core_trim | 9 | 89 | 1.0 % | 10 s (ss_cold_temp_-20) |
-| ldo | faults/reference_switch_on_cal_complement/run | model | 3 | 80 | 0.9 % | 29 s (ss_cold) |
-| ldo | sign-off | noise | 9 | 75 | 0.8 % | 9 s (tt_temp_-20) |
-| ldo | faults/ramp_bypass_on_ready_complement/run | noise | 9 | 73 | 0.8 % | 10 s (tt_temp_-20) |
-| ldo | sign-off | trim_flow | 1 | 64 | 0.7 % | 64 s (tt) |
-| ldo | sign-off | small_step | 3 | 63 | 0.7 % | 22 s (tt) |
-| ldo | sign-off | startup | 3 | 14 | 0.2 % | 5 s (ff_hot) |
-| ldo | sign-off | trim_logic | 1 | 0 | 0.0 % | 0 s (tt) |
+| ldo | sign-off | enable | 30 | 5933 | 38.8 % | 239 s (ss_cold_vdd_1.8_sample_7) |
+| ldo | sign-off | release | 72 | 2585 | 16.9 % | 50 s (tt_cload_100p_iload_1m_temp_-20_vdd_1.8) |
+| ldo | sign-off | dc | 42 | 1273 | 8.3 % | 36 s (tt_temp_-20_vdd_1.5) |
+| ldo | sign-off | vin_drop | 3 | 1106 | 7.2 % | 371 s (ss_cold) |
+| ldo | sign-off | ready_step | 6 | 930 | 6.1 % | 167 s (ff_hot_temp_-20) |
+| ldo | sign-off | power_up | 6 | 704 | 4.6 % | 122 s (ss_cold_cload_1f_iload_0.1m) |
+| ldo | sign-off | trim_dac | 9 | 599 | 3.9 % | 72 s (tt_temp_27) |
+| ldo | sign-off | psrr | 9 | 457 | 3.0 % | 59 s (ss_cold_temp_-20_vdd_1.8) |
+| ldo | sign-off | loop | 9 | 451 | 3.0 % | 54 s (ss_cold_temp_85) |
+| ldo | sign-off | load_step | 9 | 424 | 2.8 % | 57 s (tt_temp_-20) |
+| ldo | sign-off | supply_ramp | 18 | 149 | 1.0 % | 12 s (ss_cold_cload_100p_iload_0.1m_vdd_1.5) |
+| ldo_core | sign-off | core_trim | 9 | 126 | 0.8 % | 16 s (tt_temp_-20) |
+| ldo | sign-off | noise | 9 | 108 | 0.7 % | 14 s (ss_cold_temp_85) |
+| ldo | sign-off | model | 3 | 104 | 0.7 % | 37 s (ss_cold) |
+| ldo | faults/reference_switch_on_cal_complement/run | model | 3 | 93 | 0.6 % | 37 s (ss_cold) |
+| ldo | faults/ramp_bypass_on_ready_complement/run | noise | 9 | 86 | 0.6 % | 12 s (ss_cold_temp_-20) |
+| ldo | sign-off | small_step | 3 | 84 | 0.5 % | 30 s (ff_hot) |
+| ldo | sign-off | trim_flow | 1 | 67 | 0.4 % | 67 s (tt) |
+| ldo | sign-off | startup | 3 | 11 | 0.1 % | 4 s (ss_cold) |
 | ldo | faults/decision_sense_swapped/run | trim_logic | 1 | 0 | 0.0 % | 0 s (tt) |
-| all | | | 249 | 9065 | 100 % | |
+| ldo | sign-off | trim_logic | 1 | 0 | 0.0 % | 0 s (tt) |
+| all | | | 255 | 15290 | 100 % | |
 
-Wall time of the checks of ldo_core: drc 7 s, faults 4 s, lvs 3 s, pex 3 s, spec 22 s.
-Wall time of the checks of ldo: faults 55 s, spec 1189 s.
+Wall time of the checks of ldo_core: drc 11 s, faults 5 s, lvs 3 s, pex 3 s, spec 29 s.
+Wall time of the checks of ldo: faults 61 s, spec 1933 s.
 
-The whole run took 1296 s on 8 cores and its runs 9,065 core-seconds, within the 30 minutes and the 12,000 core-seconds that the project allows. On two cores the same runs would take about 76 minutes. The clean-clone run of commit a2707fe on the same benches took 2937 s and 21,291 core-seconds. Most of that difference is the machine's pace on the day, not the decks: the benches whose decks did not change ran 2.0 to 2.7 times faster (release 72 runs 2,315 against 1,117 core-seconds, dc 1,879 against 928, trim_dac 1,006 against 443, load_step 623 against 230). The decks with the co-simulated logic (enable, vin_drop, power_up) now use the KLU solver, which took an enable run at tt from 162 to 155 s on an idle core with the same figures. Two other cuts were tried and not kept, ngspice's default trtol with the logic and one seed for a whole load sweep (both in Design failures). On a machine as slow as that of the a2707fe run the whole run would again take about 45 minutes.
+The whole run took 2061 s on 8 cores and its runs 15,290 core-seconds, over the 12,000 core-seconds that the project allows, and on two cores the same runs would take about 127 minutes, over the 120 minutes of CI; signoff/pending lists it. The machine's pace on the day accounts for most of it: the benches whose decks and circuits did not change (loop, noise, psrr, load_step, trim_dac, dc, power_up, model, small_step, core_trim, trim_flow) took 4,397 core-seconds against 3,130 in the clean-clone run of commit 6f43b32 (9,065 core-seconds in all), 1.4 times as long, and at that run's pace this one would take about 10,900 core-seconds. Against that run, the new ready_step bench adds 930 core-seconds (6 runs), and the release deck's tighter tolerances cost about 300 core-seconds against the first clean-clone run of this day with the default tolerances (2,585 against 2,276; Design failures, Enhancer's start-up gated by cut alone). The decks with the co-simulated logic (enable, vin_drop, power_up, ready_step) use the KLU solver. Two other cuts were tried and not kept, ngspice's default trtol with the logic and one seed for a whole load sweep (both in Design failures).
 
 ## Use
 
