@@ -55,7 +55,7 @@ bstep vout 0 i = 9.9m*(uramp(v(since_ready) - 1) - uramp(v(since_ready) - 2) - u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(ready) v(since_ready) i(vin) v(xldo.xanalog.pg) v(xldo.xanalog.xpass.srs) v(xldo.xanalog.xpass.vsg) v(xldo.xanalog.xpass.sl) v(xldo.xanalog.xpass.sn)
+save v(vout) v(ready) v(since_ready) v(xldo.xanalog.pg) v(xldo.xanalog.xpass.srs)
 tran 10n 50u 0 50n uic
 wrdata ready_step_waveform.txt v(vout) v(ready) v(since_ready) v(xldo.xanalog.pg) v(xldo.xanalog.xpass.srs)
 meas tran ready_us when v(ready)=0.6 rise=1

@@ -515,9 +515,10 @@ def averaging_window(deck):
     """(start, end) in us of the averages that make iq_ua: the supply, logic and load currents share one window."""
     if not deck.is_file():
         raise DatasheetError(f"{deck}: no such file")
+    text = deck.read_text()
     windows = set()
     for name in ("supply_ua", "logic_ua", "load_ua"):
-        found = re.findall(rf"^meas tran {name} avg \S+ from=([0-9.]+)u to=([0-9.]+)u\s*$", deck.read_text(), re.MULTILINE)
+        found = re.findall(rf"^meas tran {name} avg \S+ from=([0-9.]+)u to=([0-9.]+)u\s*$", text, re.MULTILINE)
         if len(found) != 1:
             raise DatasheetError(f"{deck}: averages {name} {len(found)} times in us, not once")
         windows.add(tuple(float(value) for value in found[0]))
